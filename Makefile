@@ -1,0 +1,56 @@
+# Pegab build and sign-off
+
+PYTHON_EXE ?= python3
+VENV := .venv
+TEST_PYTHON := $(VENV)/bin/python
+KIT := ihp-sg13g2
+export PDK := $(KIT)
+export KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
+XSCHEM := xschem -n -s -q -x --rcfile xschemrc
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all layouts netlists signoff rules unit test pictures clean
+
+all: layouts netlists signoff
+
+# pytest lives in a venv over the Python that has klayout.db
+$(TEST_PYTHON):
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q pytest
+
+layouts:
+	@mkdir -p build
+	klayout -zz -r pegab/build_layouts.py -rd out=build
+	$(PYTHON_EXE) -m pegab.wrappers --layout build/layout --out build/wrappers
+
+# wrappers are netlisted as subcircuits, benches as top-level decks
+netlists:
+	@mkdir -p build/netlists build/benches build/generated
+	$(PYTHON_EXE) -m pegab.benches --out build/generated
+	@for sch in cells/wrappers/*.sch; do \
+	  echo "netlist $$sch"; \
+	  $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists $$sch || exit 1; \
+	  test -s build/netlists/$$(basename $$sch .sch).spice || { echo "no netlist from $$sch"; exit 1; }; \
+	done
+	@for sch in benches/*.sch; do \
+	  echo "netlist $$sch"; \
+	  $(XSCHEM) --tcl 'set undo_type memory' -o build/benches $$sch || exit 1; \
+	  test -s build/benches/$$(basename $$sch .sch).spice || { echo "no netlist from $$sch"; exit 1; }; \
+	done
+
+rules:
+	$(PYTHON_EXE) -m pegab.rules build/gds/*.gds
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+unit: $(TEST_PYTHON) layouts
+	$(TEST_PYTHON) -m pytest -q tests
+
+test: unit rules netlists signoff
+
+pictures:
+	klayout -zz -r pegab/render.py -rd gds=build/gds/nmirror_1to4_w2_l1.gds -rd png=doc/nmirror_1to4_w2_l1.png
+
+clean:
+	rm -rf build

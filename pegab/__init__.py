@@ -1,0 +1,1 @@
+"""Pegab: analog layout primitives for IHP SG13G2."""

@@ -1,0 +1,56 @@
+"""Build every primitive layout."""
+
+# Runs inside 'klayout -zz -r', which does not put the project on sys.path.
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pegab import device, primitives, sizes  # noqa: E402
+
+
+def box_list(box):
+    return [round(value, 4) for value in (box.left, box.bottom, box.right, box.top)]
+
+
+def build_mirror(entry, gds_dir, report_dir):
+    layout = device.new_layout()
+    result = primitives.current_mirror(
+        layout, entry["name"], entry["polarity"], entry["finger_width"], entry["length"],
+        entry["ratio"], entry["unit_fingers"])
+    gds = gds_dir / f"{entry['name']}.gds"
+    layout.write(str(gds))
+    report = {
+        "cell": entry["name"],
+        "polarity": entry["polarity"],
+        "sequence": "".join(result.sequence),
+        "devices": result.devices,
+        "ring": {
+            "kind": result.ring.kind,
+            "width_um": result.ring.width,
+            "area_um2": round(result.ring.area_um2, 6),
+            "perimeter_um": round(result.ring.perimeter_um, 6),
+            "outer": box_list(result.ring.outer),
+            "inner": box_list(result.ring.inner),
+        },
+        "pins": {net: box_list(box) for net, box in result.pin_boxes.items()},
+    }
+    (report_dir / f"{entry['name']}.json").write_text(json.dumps(report, indent=1) + "\n")
+    return gds
+
+
+def main():
+    out = Path(globals().get("out", "build"))
+    only = globals().get("cells", "")
+    gds_dir, report_dir = out / "gds", out / "layout"
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    report_dir.mkdir(parents=True, exist_ok=True)
+    wanted = set(only.split(",")) if only else None
+    for entry in sizes.mirrors():
+        if wanted and entry["name"] not in wanted:
+            continue
+        print(f"layout {entry['name']}: {build_mirror(entry, gds_dir, report_dir)}", flush=True)
+
+
+main()

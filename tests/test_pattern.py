@@ -1,0 +1,55 @@
+"""Finger sequences."""
+
+import pytest
+
+from pegab import pattern
+
+
+def test_mirror_row_puts_reference_in_the_centre():
+    row = pattern.mirror_row(4, 2)
+    print("1:4 row", "".join(row))
+    assert "".join(row) == "XOOOORROOOOX"
+    assert row == row[::-1]
+
+
+def test_mirror_row_one_to_one():
+    assert "".join(pattern.mirror_row(1, 4)) == "XOORRRROOX"
+
+
+@pytest.mark.parametrize("ratio, unit", [(3, 2), (1, 3), (0, 2), (2.0, 2)])
+def test_mirror_row_refuses_unbalanced_requests(ratio, unit):
+    with pytest.raises(pattern.PatternError):
+        pattern.mirror_row(ratio, unit)
+
+
+def test_stripe_nets_share_drains_between_pairs():
+    nets, flipped = pattern.stripe_nets(list("XOORRRROOX"), "S", {"R": "REF", "O": "OUT"})
+    assert nets == ["S", "S", "OUT", "S", "REF", "S", "REF", "S", "OUT", "S", "S"]
+    assert flipped == [False, False, True, False, True, False, True, False, True, False]
+
+
+def test_stripe_nets_refuse_a_drain_beside_a_dummy():
+    with pytest.raises(pattern.PatternError):
+        pattern.stripe_nets(list("XOX"), "S", {"O": "OUT"})
+
+
+def test_stripe_nets_refuse_an_unknown_device():
+    with pytest.raises(pattern.PatternError):
+        pattern.stripe_nets(list("XQQX"), "S", {"O": "OUT"})
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_interdigitated_spreads_the_larger_device_in_either_order(order):
+    counts = {"A": 4, "B": 8}
+    row = pattern.interdigitated({label: counts[label] for label in order})
+    core = row[1:-1]
+    print(order, "".join(row))
+    assert core.count("A") == 4 and core.count("B") == 8
+    # neither device keeps both halves of the row to itself
+    half = len(core) // 2
+    assert "A" in core[:half] and "A" in core[half:]
+
+
+def test_interdigitated_refuses_the_dummy_label():
+    with pytest.raises(pattern.PatternError):
+        pattern.interdigitated({"X": 2, "A": 2})
