@@ -9,7 +9,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts netlists signoff rules unit test pictures clean
+.PHONY: all layouts netlists signoff rules klvs unit test pictures clean
 
 all: layouts netlists signoff
 
@@ -21,12 +21,13 @@ $(TEST_PYTHON):
 layouts:
 	@mkdir -p build
 	klayout -zz -r pegab/build_layouts.py -rd out=build
-	$(PYTHON_EXE) -m pegab.wrappers --layout build/layout --out build/wrappers
+	$(PYTHON_EXE) -m pegab.wrappers --layout build/layout --out build/wrappers --parametric build/generated/cells
 
 # wrappers are netlisted as subcircuits, benches as top-level decks
 netlists:
+	@rm -rf build/netlists build/benches
 	@mkdir -p build/netlists build/benches build/generated
-	$(PYTHON_EXE) -m pegab.benches --out build/generated
+	$(PYTHON_EXE) -m pegab.benches --out build/generated/benches
 	@for sch in cells/wrappers/*.sch; do \
 	  echo "netlist $$sch"; \
 	  $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists $$sch || exit 1; \
@@ -39,7 +40,10 @@ netlists:
 	done
 
 rules:
-	$(PYTHON_EXE) -m pegab.rules build/gds/*.gds
+	$(PYTHON_EXE) -m pegab.rules --built build/gds
+
+klvs:
+	$(PYTHON_EXE) -m pegab.klvs
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -47,7 +51,7 @@ signoff:
 unit: $(TEST_PYTHON) layouts
 	$(TEST_PYTHON) -m pytest -q tests
 
-test: unit rules netlists signoff
+test: unit rules klvs netlists signoff
 
 pictures:
 	klayout -zz -r pegab/render.py -rd gds=build/gds/nmirror_1to4_w2_l1.gds -rd png=doc/nmirror_1to4_w2_l1.png

@@ -14,17 +14,39 @@ def box_list(box):
     return [round(value, 4) for value in (box.left, box.bottom, box.right, box.top)]
 
 
-def build_mirror(entry, gds_dir, report_dir):
+def draw(layout, kind, entry):
+    name = entry["name"]
+    if kind == "mirror":
+        return primitives.current_mirror(
+            layout, name, entry["polarity"], entry["finger_width"], entry["length"],
+            entry["ratio"], entry["unit_fingers"])
+    if kind == "diffpair":
+        return primitives.diff_pair(layout, name, entry["finger_width"], entry["length"],
+                                    entry["units"])
+    if kind == "interdigitated":
+        return primitives.interdigitated_array(
+            layout, name, entry["polarity"], entry["finger_width"], entry["length"],
+            entry["devices"], entry["units"])
+    if kind == "centroid":
+        return primitives.common_centroid_array(
+            layout, name, entry["polarity"], entry["finger_width"], entry["length"],
+            entry["devices"], entry["rows"], entry["columns"])
+    if kind == "ring":
+        return primitives.ring_cell(layout, name, entry["kind"], entry["width"], entry["height"])
+    raise sizes.SizeError(f"no layout for primitive kind {kind!r}")
+
+
+def build(kind, entry, gds_dir, report_dir):
     layout = device.new_layout()
-    result = primitives.current_mirror(
-        layout, entry["name"], entry["polarity"], entry["finger_width"], entry["length"],
-        entry["ratio"], entry["unit_fingers"])
+    result = draw(layout, kind, entry)
     gds = gds_dir / f"{entry['name']}.gds"
     layout.write(str(gds))
+    sequence = result.sequence
     report = {
         "cell": entry["name"],
-        "polarity": entry["polarity"],
-        "sequence": "".join(result.sequence),
+        "kind": kind,
+        "polarity": entry.get("polarity", {"diffpair": "nmos"}.get(kind)),
+        "sequence": "".join(sequence) if kind == "mirror" else sequence,
         "devices": result.devices,
         "ring": {
             "kind": result.ring.kind,
@@ -47,10 +69,10 @@ def main():
     gds_dir.mkdir(parents=True, exist_ok=True)
     report_dir.mkdir(parents=True, exist_ok=True)
     wanted = set(only.split(",")) if only else None
-    for entry in sizes.mirrors():
+    for kind, entry in sizes.every():
         if wanted and entry["name"] not in wanted:
             continue
-        print(f"layout {entry['name']}: {build_mirror(entry, gds_dir, report_dir)}", flush=True)
+        print(f"layout {entry['name']}: {build(kind, entry, gds_dir, report_dir)}", flush=True)
 
 
 main()

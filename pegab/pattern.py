@@ -100,3 +100,57 @@ def stripe_nets(sequence, source, drains):
     if nets[-1] != source:
         raise PatternError(f"row ends on drain net {nets[-1]}; finger counts must be even")
     return nets, flipped
+
+
+def units_to_fingers(units, unit_fingers):
+    """Each unit label becomes unit_fingers fingers (an even count, so drains stay shared)."""
+    if unit_fingers <= 0 or unit_fingers % 2:
+        raise PatternError(f"a unit needs an even, positive finger count, got {unit_fingers}")
+    return [label for label in units for _ in range(unit_fingers)]
+
+
+def diff_pair_rows(units, first="A", second="B"):
+    """Unit rows of a pair with units a side: one ABBA row for two, else an ABBA.. row over
+    its complement (a cross-coupled quad, repeated), which needs an even count."""
+    if not isinstance(units, int) or units < 2:
+        raise PatternError(f"a differential pair needs at least 2 units a side, got {units!r}")
+    if units == 2:
+        return [[first, second, second, first]]
+    if units % 2:
+        raise PatternError(
+            f"{units} units a side cannot be split evenly over the two rows of a quad; "
+            "use an even count")
+    cycle = [first, second, second, first]
+    upper = [cycle[index % 4] for index in range(units)]
+    lower = [second if label == first else first for label in upper]
+    return [upper, lower]
+
+
+def common_centroid_grid(devices, rows, columns):
+    """A rows x columns grid of units for several devices, each point-symmetric about the centre.
+
+    Every unit and its mirror image through the centre belong to one device, so every
+    device's centroid is the grid's centre. Devices are dealt diagonally, (row + column)
+    modulo the device count, over the first half of the grid.
+    """
+    labels = list(devices)
+    if not labels:
+        raise PatternError("no devices given")
+    if DUMMY in labels:
+        raise PatternError(f"label {DUMMY!r} is kept for dummies")
+    cells = rows * columns
+    if rows < 1 or columns < 1 or cells % 2:
+        raise PatternError(f"a {rows}x{columns} grid has a centre unit that no device can share")
+    if cells % (2 * len(labels)):
+        raise PatternError(
+            f"a {rows}x{columns} grid cannot give {len(labels)} devices equal, symmetric shares")
+    grid = [[None] * columns for _ in range(rows)]
+    for index in range(cells // 2):
+        row, column = divmod(index, columns)
+        label = labels[(row + column) % len(labels)]
+        grid[row][column] = label
+        grid[rows - 1 - row][columns - 1 - column] = label
+    counts = {label: sum(line.count(label) for line in grid) for label in labels}
+    if len(set(counts.values())) != 1:
+        raise PatternError(f"a {rows}x{columns} grid deals unequal shares {counts}")
+    return grid

@@ -4,7 +4,6 @@
 import os
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 LYP = Path(os.environ["KLAYOUT_PATH"]) / "tech" / "sg13g2.lyp"

@@ -15,22 +15,38 @@ def rect(cell, name, left, bottom, right, top):
     return box
 
 
-def via1(cell, x, y):
-    """One Via1 centred at (x, y) with Metal1 and Metal2 pads that meet the endcap rules."""
-    size = kit.rule("V1.a")
-    # Metal2's endcap enclosure of Via1 is not in the deck's table; Vn.c1 carries the same value.
-    enclosure = max(kit.rule("V1.c1"), kit.rule("Vn.c1"))
+VIAS = {"Via1": ("Metal1", "Metal2", "V1"), "Via2": ("Metal2", "Metal3", "Vn")}
+
+
+def via(cell, cut, x, y):
+    """One via centred at (x, y) with pads on both metals that meet the endcap rules."""
+    lower, upper, rules = VIAS[cut]
+    size = kit.rule(f"{rules}.a")
     half = size / 2
     left, bottom = kit.snap(x - half, up=False), kit.snap(y - half, up=False)
-    rect(cell, "Via1", left, bottom, left + size, bottom + size)
+    rect(cell, cut, left, bottom, left + size, bottom + size)
+    enclosure = via_enclosure(cut)
     pad = (left - enclosure, bottom - enclosure, left + size + enclosure, bottom + size + enclosure)
-    rect(cell, "Metal1", *pad)
-    rect(cell, "Metal2", *pad)
+    rect(cell, lower, *pad)
+    rect(cell, upper, *pad)
     return db.DBox(*pad)
 
 
+def via_enclosure(cut):
+    # the deck's table has no endcap rule for Metal2 over Via1; Vn.c1 carries the same value
+    return max(kit.rule(f"{VIAS[cut][2]}.c1"), kit.rule("Vn.c1"))
+
+
+def via1(cell, x, y):
+    return via(cell, "Via1", x, y)
+
+
+def via_pad_size(cut="Via1"):
+    return kit.rule(f"{VIAS[cut][2]}.a") + 2 * via_enclosure(cut)
+
+
 def via1_pad_size():
-    return kit.rule("V1.a") + 2 * max(kit.rule("V1.c1"), kit.rule("Vn.c1"))
+    return via_pad_size("Via1")
 
 
 def pin(cell, text, box, metal="Metal2"):

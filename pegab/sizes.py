@@ -5,6 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "cells" / "sizes.toml"
+KINDS = ("mirror", "diffpair", "interdigitated", "centroid", "ring")
 
 
 class SizeError(ValueError):
@@ -19,11 +20,24 @@ def load(path=TABLE):
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: {error}") from None
+    unknown = set(table) - set(KINDS)
+    if unknown:
+        raise SizeError(f"{path}: unknown primitive kinds {sorted(unknown)}")
     names = [entry.get("name") for kind in table.values() for entry in kind]
     if len(set(names)) != len(names) or None in names:
         raise SizeError(f"{path}: every size needs a name of its own")
     return table
 
 
+def entries(kind, path=TABLE):
+    return load(path).get(kind, [])
+
+
 def mirrors(path=TABLE):
-    return load(path).get("mirror", [])
+    return entries("mirror", path)
+
+
+def every(path=TABLE):
+    """(kind, entry) for every size, in table order by kind."""
+    table = load(path)
+    return [(kind, entry) for kind in KINDS for entry in table.get(kind, [])]

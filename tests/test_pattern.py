@@ -53,3 +53,44 @@ def test_interdigitated_spreads_the_larger_device_in_either_order(order):
 def test_interdigitated_refuses_the_dummy_label():
     with pytest.raises(pattern.PatternError):
         pattern.interdigitated({"X": 2, "A": 2})
+
+
+def test_diff_pair_uses_one_abba_row_for_two_units():
+    assert pattern.diff_pair_rows(2) == [list("ABBA")]
+
+
+@pytest.mark.parametrize("units", [4, 6, 8])
+def test_diff_pair_quad_balances_both_rows(units):
+    upper, lower = pattern.diff_pair_rows(units)
+    print(units, "".join(upper), "".join(lower))
+    assert (upper + lower).count("A") == units and (upper + lower).count("B") == units
+    assert all(a != b for a, b in zip(upper, lower))
+
+
+@pytest.mark.parametrize("units", [1, 3, 5, 0, 2.0])
+def test_diff_pair_refuses_unbalanced_counts(units):
+    with pytest.raises(pattern.PatternError):
+        pattern.diff_pair_rows(units)
+
+
+@pytest.mark.parametrize("devices, rows, columns", [("AB", 2, 2), ("AB", 4, 4), ("ABCD", 4, 4),
+                                                     ("BA", 4, 4), ("DCBA", 4, 4)])
+def test_grid_is_point_symmetric(devices, rows, columns):
+    grid = pattern.common_centroid_grid(devices, rows, columns)
+    print(["".join(line) for line in grid])
+    for row in range(rows):
+        for column in range(columns):
+            assert grid[row][column] == grid[rows - 1 - row][columns - 1 - column]
+
+
+@pytest.mark.parametrize("devices, rows, columns", [("AB", 3, 3), ("ABC", 2, 2), ("ABCD", 2, 2),
+                                                     ("", 2, 2), ("AX", 2, 2)])
+def test_grid_refuses_what_cannot_be_balanced(devices, rows, columns):
+    with pytest.raises(pattern.PatternError):
+        pattern.common_centroid_grid(devices, rows, columns)
+
+
+def test_units_need_an_even_finger_count():
+    assert pattern.units_to_fingers("AB", 2) == list("AABB")
+    with pytest.raises(pattern.PatternError):
+        pattern.units_to_fingers("AB", 3)
