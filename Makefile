@@ -53,8 +53,12 @@ unit: $(TEST_PYTHON) layouts
 
 test: unit rules klvs netlists signoff
 
+PICTURES := nmirror_1to4_w2_l1 diffpair_u4_w2_l1 ncc_4x4_k4_w2_l1
+
 pictures:
-	klayout -zz -r pegab/render.py -rd gds=build/gds/nmirror_1to4_w2_l1.gds -rd png=doc/nmirror_1to4_w2_l1.png
+	@for cell in $(PICTURES); do \
+	  klayout -zz -r pegab/render.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

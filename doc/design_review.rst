@@ -60,8 +60,8 @@ This table carries every fault found by the reviews of the plan, with the case t
    * - 10
      - The kit's KLayout LVS deck extracts ptap1 and ntap1 as devices and puts bulks on the tap's net, so every primitive fails against a schematic without taps, and its script exits 0 on a mismatch.
      - high
-     - Each size's wrapper schematic holds a ptap1 or ntap1 instance with the area and perimeter that the ring code reports, and the bulks on the tap's net. The outcome of the kit's deck is to be read from its LVS database.
-     - ``tests/test_wrappers.py`` compares each reported ring area and perimeter with a hand calculation from the ring's outline, and checks that the wrapper's tap carries them. signoff's ``rebuilt`` check holds the committed wrappers equal to the ones built from the layout. The run of the kit's deck on every size and its wrongly-sized-device test are not written yet (``pegab:klvs``).
+     - Each size's wrapper schematic holds a ptap1 or ntap1 instance with the area and perimeter that the ring code reports, and the bulks on the tap's net. The instance states the values in its own LVS line, because the kit symbol rounds them to four digits, which the deck reads as a mismatch. ``pegab.klvs`` reads the outcome from the LVS database.
+     - ``make klvs`` runs the kit's deck on every primitive size and passes only on an exact match read from the LVS database. ``tests/test_klvs.py`` covers it: a netlist with one device one grid step too wide fails (``test_one_grid_step_too_wide_fails``), a netlist without its tap fails (``test_missing_tap_fails``), and a missing, empty, garbled or truncated database, a deck that writes none, crashes or times out, all fail. ``tests/test_wrappers.py`` compares each reported ring area and perimeter with a hand calculation from the ring's outline. The planted fault ``wrapper_tap_rounded`` of ``signoff/primitives.toml`` leaves the tap with the kit symbol's rounded area and perimeter, and ``make klvs`` catches it. The whole pre-driver is not built yet, so the deck has not run on it (``pegab:review_ring_net``).
    * - 11
      - At +3 dBm the ideal class-B bridge reaches 15 % drain efficiency and the PAE at most about 10 %, so the 20 % stretch row needs about +9 dBm at P1dB.
      - medium
@@ -80,8 +80,8 @@ This table carries every fault found by the reviews of the plan, with the case t
    * - R2.3
      - A ptap ring left unconnected to VSS in the pre-driver's layout passes signoff's LVS (taps are wires, so Magic joins it through the substrate), the extracted benches and the guard-ring rule, which checks shape and not net.
      - high
-     - None yet, because the pre-driver and ``pegab.klvs`` are not built. The kit's KLayout LVS, which extracts taps as devices, is to run on the whole pre-driver with its ptap1 and ntap1 instances in the schematic, and fail on any mismatch.
-     - Not written yet (``pegab:review_ring_net``).
+     - None yet, because the pre-driver is not built. ``pegab.klvs`` now runs the kit's KLayout LVS, which extracts taps as devices, on every primitive size; it is to run on the whole pre-driver too, with its ptap1 and ntap1 instances in the schematic, and fail on any mismatch.
+     - Not run yet on the pre-driver (``pegab:review_ring_net``).
    * - R2.4
      - No planned run reaches ff at 125 C and 3.6 V, the worst point for power-down current, so a leaky switch could pass the 1 uA row at all three corners.
      - high
