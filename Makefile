@@ -48,10 +48,10 @@ klvs:
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-unit: $(TEST_PYTHON) layouts
+unit: $(TEST_PYTHON) layouts netlists
 	$(TEST_PYTHON) -m pytest -q tests
 
-test: unit rules klvs netlists signoff
+test: unit rules klvs signoff
 
 PICTURES := nmirror_1to4_w2_l1 diffpair_u4_w2_l1 ncc_4x4_k4_w2_l1
 
