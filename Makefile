@@ -19,6 +19,7 @@ $(TEST_PYTHON):
 	$(VENV)/bin/pip install -q pytest
 
 layouts:
+	@rm -rf build/gds build/layout build/wrappers build/generated/cells
 	@mkdir -p build
 	klayout -zz -r pegab/build_layouts.py -rd out=build
 	$(PYTHON_EXE) -m pegab.wrappers --layout build/layout --out build/wrappers --parametric build/generated/cells

@@ -130,18 +130,10 @@ def gate_strap(cell, row, fingers):
 
 
 def tie_dummies(cell, row, fingers):
-    """Dummy gates down to a contacted poly pad, joined to both of their source stripes."""
-    contact = kit.rule("Cnt.a")
-    enclosure = kit.rule("Cnt.d")
-    cont_top = row.activ.bottom - GATE_CONTACT_GAP
+    """Dummy gates tied below the row to both of their source stripes."""
     for index in fingers:
-        gate = row.gates[index]
-        route.rect(cell, "GatPoly", gate.left, cont_top - contact - enclosure, gate.right, gate.bottom)
-        left = kit.snap(gate.center().x - contact / 2, up=False)
-        route.rect(cell, "Cont", left, cont_top - contact, left + contact, cont_top)
-        first, second = row.stripes[index], row.stripes[index + 1]
-        route.rect(cell, "Metal1", first.left, cont_top - contact - kit.rule("M1.c1"),
-                   second.right, row.activ.bottom)
+        tie_dummy(cell, row.gates[index], row.stripes[index], row.stripes[index + 1],
+                  row.activ.bottom, -1)
 
 
 def guard_ring(cell, polarity, core):
@@ -305,31 +297,30 @@ def matched_array(layout, name, polarity, finger_width, length, rows, source, dr
     return Primitive(top, pins, pin_boxes, ring, ["".join(plan.sequence) for plan in rows], devices)
 
 
-def gate_head(cell, gate, edge, direction, bus_centre):
-    """A poly head past the Activ with one contact, and Metal1 from it to a Via1 on the bus."""
+def poly_contact(cell, gate, edge, direction):
+    """A poly head on gate past the Activ edge with one contact; (contact left, near, far)."""
     contact = kit.rule("Cnt.a")
-    enclosure = kit.rule("Cnt.d")
     near = edge + direction * GATE_CONTACT_GAP
     far = near + direction * contact
-    outer = far + direction * enclosure
+    outer = far + direction * kit.rule("Cnt.d")
     route.rect(cell, "GatPoly", gate.left, min(edge, outer), gate.right, max(edge, outer))
     left = kit.snap(gate.center().x - contact / 2, up=False)
     route.rect(cell, "Cont", left, min(near, far), left + contact, max(near, far))
+    return left, near, far
+
+
+def gate_head(cell, gate, edge, direction, bus_centre):
+    """A contacted poly head, and Metal1 from it to a Via1 on the bus."""
+    left, near, _ = poly_contact(cell, gate, edge, direction)
+    contact = kit.rule("Cnt.a")
     start = near - direction * kit.rule("M1.c1")
     route.rect(cell, "Metal1", left, min(start, bus_centre), left + contact, max(start, bus_centre))
     route.via1(cell, left + contact / 2, bus_centre)
 
 
 def tie_dummy(cell, gate, first, second, edge, direction):
-    """A dummy gate down to a contacted poly pad joined to both of its stripes."""
-    contact = kit.rule("Cnt.a")
-    enclosure = kit.rule("Cnt.d")
-    near = edge + direction * GATE_CONTACT_GAP
-    far = near + direction * contact
-    outer = far + direction * enclosure
-    route.rect(cell, "GatPoly", gate.left, min(edge, outer), gate.right, max(edge, outer))
-    left = kit.snap(gate.center().x - contact / 2, up=False)
-    route.rect(cell, "Cont", left, min(near, far), left + contact, max(near, far))
+    """A dummy gate's contacted poly head, joined in Metal1 to both of its stripes."""
+    _, _, far = poly_contact(cell, gate, edge, direction)
     end = far + direction * kit.rule("M1.c1")
     route.rect(cell, "Metal1", first.left, min(edge, end), second.right, max(edge, end))
 
