@@ -404,4 +404,4 @@ Every size passes the kit's DRC, signoff's LVS (the ring cells aside) and extrac
    * - largest gap from the devices in a hole to the hole's edge, on each side
      - 5.0 um
 
-The rule does not check that an ntap ring carries nBuLay, nor that its Metal1 is one continuous ring. Both are listed misses in ``signoff/pending``.
+The ring's contacts must all sit on one piece of Metal1. The rule does not check that an ntap ring carries nBuLay, which is a listed miss in ``signoff/pending``.

@@ -199,6 +199,10 @@ class Checker:
             problems.append(self.violation("contact", ring.bbox().p1, f"{kind} ring has no contact"))
         for contact in contacts.not_inside(geometry.metal).each():
             problems.append(self.violation("metal", contact.bbox().center(), "ring contact has no Metal1 over it"))
+        pieces = geometry.metal.interacting(contacts)
+        if pieces.count() > 1:
+            problems.append(self.violation(
+                "metal", ring.bbox().p1, f"ring contacts sit on {pieces.count()} separate Metal1 pieces"))
 
         # Each contact reaches the square of side pitch centred on it; ring Activ outside every square fails.
         # A row of contacts at exactly the pitch leaves no gap, and one grid step more leaves a sliver.

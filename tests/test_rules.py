@@ -308,6 +308,10 @@ def test_pmos_outside_nwell_in_ptap_ring_fails(tmp_path):
     assert names(run(rings.case(tmp_path / "pmos_no_well.gds", "pmos", kind="ptap"))) == {"well"}
 
 
+def test_ring_with_metal1_pads_only_fails(tmp_path):
+    assert names(run(rings.case(tmp_path / "pads.gds", "nmos", metal="pads"))) == {"metal"}
+
+
 # known misses
 
 @pytest.mark.xfail(strict=True, reason="pegab:miss:nbulay an ntap ring without nBuLay is not reported")
@@ -318,9 +322,6 @@ def test_ntap_ring_without_nbulay_fails(tmp_path):
     assert run(rings.write(layout, tmp_path / "no_nbulay.gds")) != []
 
 
-@pytest.mark.xfail(strict=True, reason="pegab:miss:ring-metal Metal1 need not join the ring's contacts")
-def test_ring_with_metal1_pads_only_fails(tmp_path):
-    assert run(rings.case(tmp_path / "pads.gds", "nmos", metal="pads")) != []
 
 
 # built layouts
