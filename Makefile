@@ -9,7 +9,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all layouts netlists signoff rules klvs unit test pictures clean
+.PHONY: all layouts netlists signoff rules klvs sizes unit test pictures clean
 
 all: layouts netlists signoff
 
@@ -45,6 +45,10 @@ rules:
 
 klvs:
 	$(PYTHON_EXE) -m pegab.klvs
+
+# the pre-driver's output stage, written to blocks/predriver/sizes.toml (committed)
+sizes:
+	$(PYTHON_EXE) blocks/predriver/size.py
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

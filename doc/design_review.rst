@@ -51,12 +51,12 @@ This table carries every fault found by the reviews of the plan, with the case t
      - Taking the first swept level that is 1 dB compressed, with 2 to 2.5 dB steps, reads P1dB 1.1 to 1.8 dB high.
      - high
      - P1dB is interpolated in dB between the bracketing levels with steps of 0.5 dB near compression, and the measurement fails when nothing compresses or the first level already does.
-     - Not written yet: the unit tests of the P1dB function in ``pegab.rf`` (``pegab:rf``).
+     - ``tests/test_rf_measure.py``: ``test_p1db_by_hand`` and ``test_p1db_interpolates_below_the_first_compressed_level`` against a closed-form cubic compression curve, ``test_coarse_steps_around_compression_fail``, ``test_sweep_that_never_compresses_fails`` and ``test_sweep_that_starts_compressed_fails``. The p1db bench of the pre-driver is not written yet (``predriver:spec:op1db_dbm``).
    * - 9
      - Reading the settled amplitude at the end of the enable window takes any tail slower than the window as settled.
      - high
      - The reference is a run with EN held high, and the measurement fails when the window's end is not within 0.1 dB of it.
-     - Not written yet: the unit tests of the enable-time function on exponential envelopes (``pegab:rf``).
+     - ``tests/test_rf_measure.py``: ``test_enable_time_by_hand`` on an exponential envelope against its closed form, ``test_envelope_slower_than_the_window_fails`` and ``test_tail_slower_than_the_window_fails``. The enable bench of the pre-driver is not written yet (``predriver:spec:t_enable_ns``).
    * - 10
      - The kit's KLayout LVS deck extracts ptap1 and ntap1 as devices and puts bulks on the tap's net, so every primitive fails against a schematic without taps, and its script exits 0 on a mismatch.
      - high

@@ -1,0 +1,1 @@
+"""RF measurement and amplifier classes."""

@@ -22,6 +22,7 @@ The parts of the build can be run alone:
 | `make rules` | the guard-ring rule on every built layout that holds devices |
 | `make klvs` | the kit's KLayout LVS deck on every size, read from its LVS database |
 | `make unit` | the pytest suite |
+| `make sizes` | `blocks/predriver/sizes.toml`, the output-stage sizes from `blocks/predriver/targets.toml` and an ngspice sweep (see `doc/sizing.rst`) |
 | `make pictures` | the layout pictures in `doc/`, rendered by KLayout |
 
 ## Adding a size
@@ -51,6 +52,8 @@ The pins are Metal2 boxes labelled in the top cell (REF, OUT, S and B for a mirr
 | folder | contents |
 | --- | --- |
 | `pegab/` | the library (`kit`, `device`, `route`, `guard`, `pattern`, `primitives`, `rules`, `klvs`) and the build scripts |
+| `pegab/rf/` | the drain-current relations of the amplifier classes, and the RF measurements that the pre-driver's benches run as post scripts (`python -m pegab.rf.measure KIND`, see `doc/measurement.rst`) |
+| `blocks/predriver/` | the pre-driver's sizing script, its targets and the sizes it writes |
 | `cells/` | the size table, the parametric mirror schematics and symbols, the generated array and pair schematics (`generated/`) and the generated wrappers |
 | `benches/` | xschem testbenches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
