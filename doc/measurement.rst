@@ -6,7 +6,7 @@ The pre-driver's RF figures come from transient runs. Each bench writes its wave
 Running a measurement
 ---------------------
 
-A bench of a sign-off configuration names the script in its ``post`` key, for example ``post = "python3 -m pegab.rf.measure p1db"``. Signoff starts it in the project's root with ``SIGNOFF_DIR`` set to the run folder and ``SIGNOFF_VDD`` to the corner's supply. To measure a folder by hand, give it with ``--dir``.
+A bench of a sign-off configuration names the script in its ``post`` key, for example ``post = "python3 -m pegab.rf.measure p1db"``. Signoff starts it in the project's root with ``SIGNOFF_DIR`` set to the run folder and ``SIGNOFF_VDD`` to the corner's supply. To measure a folder outside a sign-off run, give it with ``--dir``.
 
 .. code-block:: console
 

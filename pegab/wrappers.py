@@ -34,7 +34,7 @@ def metres(um):
     return f"{um:.6g}e-6"
 
 
-# parametric primitives other than the mirrors, which are drawn by hand in cells/
+# parametric primitives; the mirror schematics are not generated and live in cells/
 
 def array_pins(count):
     gates = [f"G{index + 1}" for index in range(count)]
