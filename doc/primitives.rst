@@ -165,7 +165,7 @@ The mirror bench (``benches/mirror.sch``) feeds each size its reference current 
 
 The error with the output at the diode's voltage is what the layout adds (source-bus drop and wiring), and it must stay within 1 %, a binding row of the library's own configuration. The error at VDD/2 is the channel-length modulation of a plain mirror, which is a stretch row with a 10 % target. The NMOS mirrors at L = 1 um miss it at ff_cold, so a bias line whose output cannot be held at the diode's voltage should use the L = 2 um size or a cascode. The PMOS mirrors stay near 1 %.
 
-With 30 mismatch samples at tt, the ratio error at the diode's voltage spreads with the sigma below, which the library prints as stretch rows against a 1 % target (same run). The NMOS sizes miss it at L = 1 um. At a fixed 10 uA, a larger reference runs at a lower current density, where gm/Id is higher, so the spread falls less than the area grows.
+With 30 mismatch samples at tt, the ratio error at the diode's voltage spreads with the sigma below, which the library prints as stretch rows against a 1 % target (same run). Every size misses it, and the PMOS sizes come closest. At a fixed 10 uA, a larger reference runs at a lower current density, where gm/Id is higher, so the spread falls less than the area grows.
 
 .. list-table::
    :header-rows: 1

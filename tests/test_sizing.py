@@ -414,10 +414,10 @@ def operating(tmp_path_factory):
     return operating_points(tmp_path_factory.mktemp("operating"))
 
 
-QUIESCENT_MISS = ("pegab:miss: the least-squares line over 10 to 100 % of the peak current lies below the "
+QUIESCENT_MISS = ("pegab:miss:sizing-linear-vgg the least-squares line over 10 to 100 % of the peak current lies below the "
                   "convex device curve near pinch-off, so at the line's Vgg the sized device carries about "
                   "60 % more than the 0.51 mA that the line predicts")
-CREST_MISS = ("pegab:miss: the least-squares line lies below the convex device curve at the top of its range "
+CREST_MISS = ("pegab:miss:sizing-crest the least-squares line lies below the convex device curve at the top of its range "
               "too, so at Vgg + vg the sized device carries 10 to 14 % more than the 6.3 mA peak")
 
 
