@@ -45,7 +45,7 @@ def build(kind, entry, gds_dir, report_dir):
     report = {
         "cell": entry["name"],
         "kind": kind,
-        "polarity": entry.get("polarity", {"diffpair": "nmos"}.get(kind)),
+        "polarity": result.polarity,
         "sequence": "".join(sequence) if kind == "mirror" else sequence,
         "devices": result.devices,
         "ring": {

@@ -22,6 +22,7 @@ class Primitive:
     ring: guard.Ring = None
     sequence: list = field(default_factory=list)
     devices: dict = field(default_factory=dict)   # label -> (fingers, total width um)
+    polarity: str = None
 
 
 def current_mirror(layout, name, polarity, finger_width, length, ratio, unit_fingers,
@@ -51,7 +52,7 @@ def current_mirror(layout, name, polarity, finger_width, length, ratio, unit_fin
 
     # buses below the row, source first
     buses = {}
-    below = row_bottom_clearance()
+    below = bus_clearance()
     for order, net in enumerate(("S", "OUT")):
         top_edge = -below - order * (BUS_WIDTH + BUS_SPACE)
         buses[net] = (top_edge - BUS_WIDTH, top_edge)
@@ -99,11 +100,12 @@ def current_mirror(layout, name, polarity, finger_width, length, ratio, unit_fin
         top, {"REF": "REF", "OUT": "OUT", "S": "S", "B": "B"}, pins, ring, sequence,
         {"REF": (ref_fingers, ref_fingers * finger_width),
          "OUT": (out_fingers, out_fingers * finger_width),
-         "DUMMY": (sequence.count(pattern.DUMMY), sequence.count(pattern.DUMMY) * finger_width)})
+         "DUMMY": (sequence.count(pattern.DUMMY), sequence.count(pattern.DUMMY) * finger_width)},
+        polarity)
 
 
-def row_bottom_clearance():
-    """Distance from the Activ's lower edge to the first bus: the dummies' poly pads come first."""
+def bus_clearance():
+    """Activ edge to the nearest bus on either side: gate heads and dummy pads need the same."""
     return kit.snap(GATE_CONTACT_GAP + kit.rule("Cnt.a") + kit.rule("Cnt.d") + kit.rule("M1.b"))
 
 
@@ -163,11 +165,6 @@ class RowPlan:
     flipped: bool = False
 
 
-def side_clearance():
-    """Activ edge to the nearest bus on either side: gate heads and dummy pads need the same."""
-    return row_bottom_clearance()
-
-
 def matched_array(layout, name, polarity, finger_width, length, rows, source, drains, gates,
                   family="hv"):
     """Rows of fingers stacked with shared bus channels, inside a guard ring.
@@ -201,7 +198,7 @@ def matched_array(layout, name, polarity, finger_width, length, rows, source, dr
                 channels[index + 1].append(net)
 
     # vertical plan from the top down
-    clearance = side_clearance()
+    clearance = bus_clearance()
     pitch = BUS_WIDTH + BUS_SPACE
     bus_y = {}
     activ_y = []
@@ -294,7 +291,8 @@ def matched_array(layout, name, polarity, finger_width, length, rows, source, dr
     devices = {("DUMMY" if label == pattern.DUMMY else label): (count, count * finger_width)
                for label, count in counts.items()}
     pins = {net: net for net in pin_boxes}
-    return Primitive(top, pins, pin_boxes, ring, ["".join(plan.sequence) for plan in rows], devices)
+    return Primitive(top, pins, pin_boxes, ring, ["".join(plan.sequence) for plan in rows], devices,
+                     polarity)
 
 
 def poly_contact(cell, gate, edge, direction):

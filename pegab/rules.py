@@ -84,7 +84,6 @@ class Geometry:
         self.implant = self.flat("pSD").merged()
         self.contacts = self.flat("Cont").merged()
         self.metal = self.flat("Metal1").merged()
-        implant = self.flat("pSD")
 
         # split devices from taps
         self.devices = activ.interacting(self.channels)
@@ -92,8 +91,8 @@ class Geometry:
 
         # Merge taps with minimum coherence, so two pieces that only touch at a corner do not close a ring.
         self.taps = {
-            "ptap": ((taps & implant) - self.nwell).merged(True, 0),
-            "ntap": ((taps - implant) & self.nwell).merged(True, 0),
+            "ptap": ((taps & self.implant) - self.nwell).merged(True, 0),
+            "ntap": ((taps - self.implant) & self.nwell).merged(True, 0),
         }
 
     def flat(self, name):
