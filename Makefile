@@ -7,9 +7,10 @@ KIT := ihp-sg13g2
 export PDK := $(KIT)
 export KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/predriver.toml
+PREDRIVER := blocks/predriver/predriver.py
 
-.PHONY: all layouts netlists signoff rules klvs sizes unit test pictures clean
+.PHONY: all layouts netlists schematics signoff rules klvs sizes unit test pictures clean
 
 all: layouts netlists signoff
 
@@ -30,6 +31,13 @@ netlists:
 	@mkdir -p build/netlists build/benches build/generated
 	$(PYTHON_EXE) -m pegab.benches --out build/generated/benches
 	$(PYTHON_EXE) -m pegab.configs --out build/generated/primitives.toml
+	$(PYTHON_EXE) -m pegab.schematic $(PREDRIVER):cmloop --out build/generated/predriver --place blocks/predriver
+	$(PYTHON_EXE) -m pegab.schematic $(PREDRIVER):rails --out build/generated/predriver --place blocks/predriver
+	$(PYTHON_EXE) -m pegab.schematic $(PREDRIVER):predriver --out build/generated/predriver --place blocks/predriver \
+	  --netlist build/generated/predriver_check
+	$(PYTHON_EXE) blocks/predriver/benches.py --out build/generated/benches
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists blocks/predriver/predriver.sch
+	@test -s build/netlists/predriver.spice || { echo "no netlist from blocks/predriver/predriver.sch"; exit 1; }
 	@for sch in cells/wrappers/*.sch; do \
 	  echo "netlist $$sch"; \
 	  $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlists $$sch || exit 1; \
@@ -46,6 +54,14 @@ rules:
 
 klvs:
 	$(PYTHON_EXE) -m pegab.klvs
+
+# the pre-driver's schematics and benches, written from their Python descriptions (committed); the
+# bench copies go first, so that the cells they share with the block name the block's command
+schematics:
+	$(PYTHON_EXE) -m pegab.schematic $(PREDRIVER):cmloop --out blocks/predriver
+	$(PYTHON_EXE) -m pegab.schematic $(PREDRIVER):rails --out blocks/predriver
+	$(PYTHON_EXE) -m pegab.schematic $(PREDRIVER):predriver --out blocks/predriver
+	$(PYTHON_EXE) blocks/predriver/benches.py --out benches
 
 # the pre-driver's output stage, written to blocks/predriver/sizes.toml (committed)
 sizes:

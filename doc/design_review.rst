@@ -16,7 +16,7 @@ This table carries every fault found by the reviews of the plan, with the case t
      - The gain budget assumed 1 dB of coupling-divider loss where 2 pF against a 0.5 pF gate loses 1.9 dB, and the PMOS gate is nearer 0.85 pF. Half-circuits gave 1.5 to 5.9 dB at tt and -1.6 to 1.8 dB at ss_hot, against the 6 dB row.
      - high
      - A current-reuse complementary first stage supplies the gain, each output device has its own coupling capacitor large against its gate, and the gain is budgeted at ss_hot with 1 dB of margin.
-     - Not written yet: the ac bench of the schematic study at ss_hot, and the gain row after extraction (pending rows ``pegab:predriver_study`` and ``predriver:spec:gain_db``).
+     - On the schematic, ``signoff run signoff/predriver.toml`` on 2026-12-23 gives 7.59 dB at ss_hot, 12.10 dB at tt and 15.69 dB at ff_cold (the project's row ``gain_corners``), and 11.49 dB at worst of 30 samples at tt (``gain_db``). The study's 30 samples at ss_hot give 7.07 dB at worst (``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30``), which meets the row and misses the plan's 8 dB target. The row after extraction is not run, because the layout is not drawn (``predriver:spec:gain_db``).
    * - 2
      - A class-A first stage at 0.3 mA into 1 kohm swings at most 0.3 V per side, while the output gates need 0.6 to 0.7 V, so P1dB came out near -9 dBm against +3 dBm.
      - high
@@ -26,27 +26,27 @@ This table carries every fault found by the reviews of the plan, with the case t
      - A plain hv mirror at L = 0.45 um reads 22 to 32 % high with its output at VDD/2 and its diode at 0.75 V, which puts the quiescent current at 2.0 mA at tt and 2.3 mA at ff_cold.
      - high
      - Replicas are held at the drain voltage of the device they mirror, and the 2 mA limit is budgeted at ff_cold with IBIAS at 11 uA and the worst of 30 samples.
-     - The mirror bench of ``signoff/primitives.toml`` prints the ratio error of every mirror size with the output at the diode's voltage and at VDD/2, after extraction at all three corners (``doc/primitives.rst``). It shows 7 to 16 % at VDD/2 for the NMOS sizes at L = 1 um and 3.6 % at L = 2 um, against 0.05 % with the drain matched. The pre-driver's dc bench with 30 samples is not written yet (``predriver:spec:iq_ma``).
+     - The mirror bench of ``signoff/primitives.toml`` prints the ratio error of every mirror size with the output at the diode's voltage and at VDD/2, after extraction at all three corners (``doc/primitives.rst``). It shows 7 to 16 % at VDD/2 for the NMOS sizes at L = 1 um and 3.6 % at L = 2 um, against 0.05 % with the drain matched. On the pre-driver's schematic, whose replicas are cascoded to the drain voltage of the device they mirror, ``signoff run signoff/predriver.toml`` on 2026-12-23 gives 1.68 mA at worst of 30 samples at tt (``iq_ma``) and 1.72 mA at ff_cold without mismatch (``iq_corners``), and the study's 30 samples at ff_cold with IBIAS at 11 uA give 1.955 mA at worst (``signoff sim signoff/predriver.toml parts --schematic --corner ff_cold --samples 30``). The row after extraction is not run (``predriver:spec:iq_ma``).
    * - 4
      - Mirror gates pulled to VSS in power-down collapse the reference node when EN rises, and VBN then has to recharge about 5 pC, so the enable time exceeds 200 ns at ss_hot.
      - high
      - Legs are cut in their drain or source path, a one-shot precharges every node behind a coupling capacitor, and the enable time is budgeted as charge over current at ss_hot with 9 uA.
-     - Not written yet: the enable bench at ss_hot from the DC point with EN low, and the slowed-enable planted fault (``predriver:spec:t_enable_ns``, ``predriver:faults``).
+     - The enable bench starts from the DC point with EN low and steps EN and IBIAS together; ``signoff run signoff/predriver.toml`` on 2026-12-23 gives 170.1 ns at ss_hot with IBIAS at 9 uA, 134.5 ns at tt and 104.9 ns at ff_cold. The planted fault ``predriver_enable_weak`` doubles the one-shot's capacitors and is caught at ss_hot (320.3 ns) in the same run. The schematic study splits the time into its charge-over-current terms (section Enable time). Over mismatch the block misses the limit (finding 18). The row after extraction is not run (``predriver:spec:t_enable_ns``).
    * - 5
      - The input common-mode node floated in power-down behind 100 pF DC blocks and took 1.5 to 6 us to recover.
      - high
      - The input termination's centre is tied to VSS and stage 1 is AC-coupled, so no input node needs recharging.
-     - Not written yet: the enable bench with 100 pF DC blocks in the source (``predriver:spec:t_enable_ns``).
+     - The enable bench's source has 100 pF DC blocks on both inputs, and ``signoff run signoff/predriver.toml`` on 2026-12-23 meets the row at the three corners (170.1 ns at worst). The row after extraction is not run (``predriver:spec:t_enable_ns``).
    * - 6
      - Counting only the VDD pin left the 10 uA IBIAS current out of the power-down current, which then passed at ten times its limit.
      - high
      - IBIAS flows only while EN is high, and the quiescent and power-down currents are read at the VSS pin.
-     - Not written yet: the dc bench (``predriver:spec:ipd_ua``).
+     - The dc bench reads both currents at the VSS pin, with IBIAS stepped off while EN is low. ``signoff run signoff/predriver.toml`` on 2026-12-23 gives 0.30 uA at worst (ff_cold at 125 C and 3.6 V) over the nine points of the power-down row. The row after extraction is not run (``predriver:spec:ipd_ua``).
    * - 7
      - A CMFB loop closed through the AC-coupled PMOS gate network has a phase margin of at most 22 degrees, under 18 at ff_cold.
      - high
      - The CMFB amplifier drives a small DC-coupled correction device at each output, with no coupling capacitor in the loop.
-     - Not written yet: the common-mode loop bench (``pegab:cmfb_loop_bench``).
+     - The common-mode loop bench (``benches/predriver_cmloop.sch``) breaks each loop with Tian's method and prints its phase margin. ``signoff run signoff/predriver.toml`` on 2026-12-23 gives 129.7 to 131.3 degrees for the output loop (row ``cmfb_pm``) and 81.5 to 101.5 degrees for the stage 1 loop (row ``cm1_pm``) at the three corners, each at least 45. ``tests/test_predriver.py`` compares the bench's phase reading with a two-pole loop worked out in closed form (72.98 degrees both ways). The rows after extraction are not run, and the margin at the largest drive level waits for the p1db bench.
    * - 8
      - Taking the first swept level that is 1 dB compressed, with 2 to 2.5 dB steps, reads P1dB 1.1 to 1.8 dB high.
      - high
@@ -70,8 +70,8 @@ This table carries every fault found by the reviews of the plan, with the case t
    * - R2.1
      - The quiescent limit of 2 mA holds at every corner, ss_hot included. With 0.3 mA set aside for bias, CMFB and mismatch, about 1.7 mA is left for the signal path at ss_hot, where a gm-holding bias wants more current. Scaling the half-circuit's 6.8 dB at 1.9 mA with gm about I^0.7 gives about 5.4 dB before extraction, under the 6 dB row.
      - high
-     - None yet, because the pre-driver is not built. Its schematic study must budget the quiescent current at ss_hot with bias, CMFB and mismatch counted, and show stage 1 reaching the gain target at that current before the bias is designed.
-     - Not run yet (``pegab:review_gain_ss_hot``).
+     - The case's scaling was refuted by simulation (finding 12). The schematic study counts the quiescent current by part at ss_hot, tt and ff_cold with bias, both common-mode loops, IBIAS and mismatch, and runs the gain with 30 samples at ss_hot.
+     - On the schematic: the study's 30 samples at ss_hot give 7.07 to 8.24 dB (``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30``) with the block drawing 1.25 to 1.45 mA there (the same command with the parts bench), every bias, loop and IBIAS current counted at the VSS pin. The row is met and the plan's 8 dB target is missed by 0.9 dB at worst. Not run after extraction (``pegab:review_gain_ss_hot``).
    * - R2.2
      - The crossings run only the dc bench, whose two rows have upper limits alone, so a block starved of headroom at ss and -40 C passes with a low current while its gain, enable time and P1dB are never measured there.
      - high
@@ -86,12 +86,12 @@ This table carries every fault found by the reviews of the plan, with the case t
      - No planned run reaches ff at 125 C and 3.6 V, the worst point for power-down current, so a leaky switch could pass the 1 uA row at all three corners.
      - high
      - The locked power-down row now runs every corner also at -40 C, 27 C and 125 C, so ff at 3.6 V and 125 C is a point of the row itself.
-     - Not run yet, because the pre-driver's dc bench is not written (``pegab:review_ipd_ff_hot``, ``predriver:spec:ipd_ua``).
+     - On the schematic, ``signoff run signoff/predriver.toml`` on 2026-12-23 runs the power-down row at ff_cold (3.6 V) at 125 C and gives 0.30 uA, the worst of its nine points. Not run after extraction (``pegab:review_ipd_ff_hot``, ``predriver:spec:ipd_ua``).
    * - 12
      - A second review estimated 5.4 dB at ss_hot within 1.7 mA. Point E of the feasibility study gave 9.9 dB at ss_hot on 1.25 mA, and 9.4 dB at worst over 30 samples. What binds is the quiescent current at ff_cold, 1.53 mA for the signal path alone and 1.65 mA at worst over 30 samples before the CMFB amplifier is counted. A gm-constant bias drew 2.32 mA at the ss crossing with bcs passives.
      - high
      - Every bias current is a constant multiple of IBIAS, and the budgets are counted at the VSS pin with every overhead and checked at ff_cold with 30 samples.
-     - Not run yet, because the pre-driver's schematic and its dc and ac benches are not written (``pegab:predriver_study``, ``predriver:spec:iq_ma``, ``predriver:spec:gain_db``). The replica mirrors that the block needs exist as primitives: the mirror bench of ``signoff run signoff/primitives.toml`` on 2026-12-22 gives their ratio error with the output at the diode's voltage (0.2 % at most, nmirror_1to20_w1p25_l0p45_r4) and its spread over 30 samples at tt (sigma 6.5 % for nmirror_1to20_w2p625_l0p45_r2 and 2.2 % for pmirror_1to20_w3p625_l0p4_r2), which the study must count.
+     - On the schematic, the study's parts bench counts the current by part at the VSS pin: everything but the signal path draws 0.195 mA at ff_cold, and the whole block 1.955 mA at worst of 30 samples at ff_cold with IBIAS at 11 uA, under the 2 mA limit and over the 1.9 mA target (``signoff sim signoff/predriver.toml parts --schematic --corner ff_cold --samples 30``). The gain at ss_hot is 7.07 dB at worst of 30 samples, and the output lines were cut from 17 to 16 units to keep the current under the limit (the schematic study, sections Quiescent current and Gain). The extracted rows are not run (``predriver:spec:iq_ma``, ``predriver:spec:gain_db``). The replica mirrors that the block needs exist as primitives: the mirror bench of ``signoff run signoff/primitives.toml`` on 2026-12-22 gives their ratio error with the output at the diode's voltage (0.2 % at most, nmirror_1to20_w1p25_l0p45_r4) and its spread over 30 samples at tt (sigma 6.5 % for nmirror_1to20_w2p625_l0p45_r2 and 2.2 % for pmirror_1to20_w3p625_l0p4_r2), which the study must count.
    * - 13
      - A PMOS 1:2 mirror with 3 um fingers at L = 0.45 um failed the kit's DRC with 12 Cnt.b errors at the ring corners, where the contact arrays of the side and cross tap PCells came 0.17 um apart. A random draw of eight legal sizes failed four times, two of them the same way.
      - high
@@ -117,3 +117,8 @@ This table carries every fault found by the reviews of the plan, with the case t
      - high
      - A record must end in a newline and every field must be a whole number as wrdata prints it. Each supply pin's DC power must be positive. Every time step that reaches into a Fourier window must be at most a hundredth of the analysed period. Every option must be finite and in its range.
      - ``tests/test_rf_waves.py``: ``test_number_cut_short_fails``, ``test_record_without_its_last_newline_fails``, ``test_time_step_against_a_hundredth_of_a_period``, ``test_time_step_is_checked_at_each_frequency`` and ``test_dc_stays_out_of_the_fundamental`` (1.5 V of DC beside the tone reads within 0.01 dB at any record end). ``tests/test_rf_measure.py``: ``test_post_script_with_a_record_cut_short_fails``, ``test_ibias_against_its_pin``, ``test_ibias_sign_from_the_command_line``, ``test_time_step_of_an_eighth_of_a_period_fails``, ``test_option_out_of_range_fails``, ``test_option_just_inside_its_range_passes`` and ``test_signoff_vdd_out_of_range_fails``.
+   * - 18
+     - The one-shot steps the output gates by 0.71 V (NMOS) and 0.82 V (PMOS) at ss_hot, which kicks the stage 1 outputs by 45 to 75 mV through the couplings; they then settle through 20 kohm in about 240 ns. Clamping the stage 1 outputs gave 40 ns, but a 50 mV stage 1 common-mode offset brought it back to 280 ns.
+     - high
+     - The one-shot clamps both stage 1 outputs to VDD/2 (PX) and then to the tap (PK) while the gates are precharged, and a stage 1 common-mode loop with DC-coupled correction devices removes the common-mode offset. Over mismatch this is not enough: the stage 1 differential offset released at the end of PK, the output gates' unfinished precharge and the one-sided output common-mode loop keep most samples over the limit.
+     - Without mismatch, ``signoff run signoff/predriver.toml`` on 2026-12-23 meets the row at the three corners (170.1 ns at ss_hot). Over 30 mismatch samples (``python blocks/predriver/study.py --corner CORNER --samples 30 --jobs 3``, each sample against its own settled amplitude), 23 of 30 exceed 200 ns at ss_hot and 22 of 30 at ff_cold, with worst figures of 1010 and 802 ns and some samples not settled at 1.5 us. Listed as ``pegab:miss:enable-mismatch``; the schematic study, section Enable time, gives the causes shown in one failing sample.

@@ -1,52 +1,102 @@
-Output-stage sizing
-===================
+Output-stage operating point
+============================
 
-``make sizes`` (``$PYTHON_EXE blocks/predriver/size.py``) sizes the pre-driver's output devices from ``blocks/predriver/targets.toml`` and writes ``blocks/predriver/sizes.toml``. Do not edit the output file. Change the targets and run the script again, and a unit test fails until the committed file equals what the script writes.
+The pre-driver's class-AB output stage is a fixed pair of hv devices. The NMOS and the PMOS output devices each copy the current of a replica in their bias line, built from fingers of the device's own width and length and fed by a whole number of IBIAS units. A correction PMOS at the same output is driven by the common-mode loop and makes up the difference between the PMOS main current and the NMOS current.
 
-The script sweeps Ids against Vgs in ngspice for one finger of sg13_hv_nmos and one of sg13_hv_pmos, with the drain at VDD/2, at the corner and temperature of the targets. It fits a straight line over 10 to 100 % of each device's peak current, and the pinch-off voltage is where the line crosses zero. It then applies the conduction-angle relations of "RF Power Amplifier and Linearization Techniques", section 5.3.1, which ``pegab.rf.classes`` implements.
+``make sizes`` runs ``$PYTHON_EXE blocks/predriver/size.py``, which reads the chosen point from ``blocks/predriver/targets.toml`` and writes what it gives to ``blocks/predriver/sizes.toml``. Do not edit the output file. Change the targets and run the script again, because a unit test fails until the committed file equals what the script writes. The script needs ``PDK_ROOT`` and ngspice.
 
-- The target angle and the gate amplitude give the least width that reaches the peak current (equation 5.48).
-- The quiescent current at that angle, over the 10 uA reference, gives a whole mirror ratio, and the device is built from that many equal replicas.
-- The line then gives Vgg, the amplitude needed and the resulting conduction angle (equations 5.43, 5.47 and 5.42).
-
-Each later sweep uses the finger width that the last sizing arrived at, until the two agree within 1 %.
-
-Results
--------
-
-The table comes from ``make sizes`` at tt, 27 C and 3.3 V, with a target of 190 degrees, 6.3 mA peak and 0.4 V of gate amplitude, run on 2026-12-22.
+Inputs
+------
 
 .. list-table::
    :header-rows: 1
 
+   * - Section
+     - Keys
+     - Meaning
+   * - ``[kit]``
+     - ``corner``, ``temp_c``, ``vdd_v``
+     - Model corner of ``cornerMOShv.lib``, temperature and supply of the sweep
+   * - ``[curve]``
+     - ``fit_low``, ``fit_high``
+     - Range of the straight-line fit, as fractions of the peak current
+   * - ``[drive]``
+     - ``peak_ma``
+     - Peak drain current of each output device
+   * - ``[bias]``
+     - ``ibias_ua``, ``units_per_ibias``
+     - IBIAS, and how many units it is shared into
+   * - ``[nmos]``, ``[pmos]``
+     - ``finger_width_um``, ``fingers``, ``length_um``, ``replica_fingers``, ``line_units``
+     - The output device, its replica's finger count and the units that feed the bias line
+   * - ``[correction]``
+     - ``finger_width_um``, ``fingers``, ``length_um``
+     - The correction PMOS
+
+The script refuses a missing or garbled file, a missing or unknown key, and a number where a string belongs or the other way round. It also refuses a finger width or length outside the PCell's limits or off the grid, a finger count that is not a whole number from 1 to the PCell's maximum, and a replica with more fingers than its device or a finger count that does not divide the device's. The kit's limits come from ``pegab.limits``. Each device's quiescent current must stay below half the peak, and the PMOS main current must lie below the NMOS current, so that the correction PMOS has some current to carry.
+
+How the figures are made
+------------------------
+
+The quiescent current of each output device is its mirror ratio, fingers over replica fingers, times the bias line's current, ``line_units`` times IBIAS over ``units_per_ibias``. The script sweeps Ids against Vgs for each whole output device in ngspice, with the drain at VDD/2 and the same width, length and finger count as the netlist. It reads ``curve_vgg_v`` off the swept curve where it carries the quiescent current, which is the bias that the replica sets in the circuit, and ``curve_gate_amplitude_v`` from there to where the curve reaches the peak.
+
+It then fits a straight line to the curve over the fit range. The line crosses zero at the pinch-off voltage Vp and has the slope gm. The line model of "RF Power Amplifier and Linearization Techniques", section 5.3.1, which ``pegab.rf.classes`` implements, gives the bias Vgg = Vp + Iq/gm and the crest Vf = Vp + Ipk/gm (equation 5.43), the amplitude Vf - Vgg (equation 5.47) and the half conduction angle of equation 5.42. On the line the angle depends on the two currents alone, through cos(theta0) = -Iq/(Ipk - Iq).
+
+The script writes each device's inputs back with its total width, mirror ratio, line current and quiescent current, then ``curve_vgg_v``, the fit (``pinch_off_v``, ``slope_ma_per_v`` and the fitted span and its worst error), the line's ``vgg_v``, ``gate_amplitude_v`` and ``conduction_angle_deg``, and ``curve_gate_amplitude_v``. The netlist reads ``finger_width_um``, ``fingers``, ``length_um`` and ``replica_fingers``. The ``[correction]`` section gives the correction PMOS's size and its nominal share, the NMOS quiescent current less the PMOS main one. The script does not sweep the correction PMOS.
+
+Results
+-------
+
+``make sizes`` gives these figures at tt, 27 C and 3.3 V. PMOS voltages are source-gate magnitudes.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - NMOS
+     - PMOS
    * - Device
-     - Width
-     - Fingers
-     - Mirror ratio
-     - Iq
-     - Vgg (line)
-     - Bias on the curve
-     - Amplitude
-     - Angle
-   * - sg13_hv_nmos, L = 0.45 um
-     - 134.13 um
-     - 51 x 2.63 um
-     - 51
-     - 0.51 mA
-     - 0.7635 V
-     - 0.7200 V
-     - 0.3995 V
-     - 190.1 degrees
-   * - sg13_hv_pmos, L = 0.45 um
-     - 585.99 um
-     - 102 x 5.745 um
-     - 51
-     - 0.51 mA
-     - 0.7834 V
-     - 0.7336 V
-     - 0.3994 V
-     - 190.1 degrees
+     - 80 x 1.75 um, L = 0.45 um
+     - 80 x 4.25 um, L = 0.40 um
+   * - Replica, mirror ratio
+     - 4 fingers, 20
+     - 5 fingers, 16
+   * - Bias line
+     - 17 units, 18.89 uA
+     - 17 units, 18.89 uA
+   * - Quiescent current
+     - 0.3778 mA
+     - 0.3022 mA
+   * - Bias on the curve
+     - 0.6943 V
+     - 0.7090 V
+   * - Amplitude on the curve
+     - 0.4311 V
+     - 0.5410 V
+   * - Pinch-off of the line
+     - 0.7278 V
+     - 0.7762 V
+   * - Slope of the line
+     - 14.77 mA/V
+     - 12.20 mA/V
+   * - Vgg of the line
+     - 0.7533 V
+     - 0.8010 V
+   * - Amplitude of the line
+     - 0.4009 V
+     - 0.4916 V
+   * - Conduction angle of the line
+     - 187.31 degrees
+     - 185.78 degrees
 
-The straight line lies below the real device curve at both ends of its range. At the line's Vgg the real device carries about 60 % more current than the line predicts (0.81 mA for the NMOS and 0.83 mA for the PMOS against 0.51 mA), and at the crest of the gate swing it carries 10 to 14 % more than the 6.3 mA peak, so the widths have margin at tt. In the circuit the mirror sets the bias, at the voltage in the column "bias on the curve", where ngspice gives 0.5102 mA. Use that column, not the line's Vgg. Both misses are strict expected failures of ``tests/test_sizing.py`` and rows of ``signoff/pending``.
+The correction PMOS, 20 x 4.25 um at L = 0.40 um, carries a nominal 0.0756 mA, also from ``make sizes``.
 
-Sized at ss, 125 C and 3.0 V instead (the same targets with that corner, through ``size.py --targets``), the same 0.4 V would need 227.2 um (NMOS) and 899.1 um (PMOS). The other way round, the tt widths need more gate swing at ss_hot, which stage 1 has to be budgeted for.
+Where the line departs from the kit
+-----------------------------------
+
+The line is a least-squares fit of Ids against Vgs over most of the swing, but the chosen quiescent currents sit low in the curve's bend, where the real device conducts well before the line's pinch-off. The NMOS carries its 0.378 mA at 0.694 V on the curve, below the line's 0.728 V pinch-off. The line's Vgg and its crest current therefore differ from ngspice, and the sizing tests hold both against a second ngspice run of the whole devices. ``.venv/bin/python -m pytest -q -s tests/test_sizing.py`` prints the figures below and in the next paragraph.
+
+The listed miss ``sizing-linear-vgg`` measures the drain current at the line's Vgg against the mirrored quiescent current. There ngspice gives 0.7499 mA for the NMOS (+98.5 %) and 0.7238 mA for the PMOS (+139.5 %), about twice what the line predicts. The listed miss ``sizing-crest`` measures the drain current at the line's Vgg plus its amplitude against the 6.3 mA peak. The PMOS carries 7.1267 mA there (+13.1 %), past the test's tolerance. The NMOS carries 6.9164 mA (+9.8 %), just inside it, so its crest test passes and only the PMOS crest is an expected failure. Both misses are strict expected failures of ``tests/test_sizing.py`` and rows of ``signoff/pending``.
+
+In the circuit the replica sets the bias, so use the curve's figures. At ``curve_vgg_v`` ngspice carries 0.3775 mA (NMOS) and 0.3023 mA (PMOS), and at ``curve_vgg_v`` plus ``curve_gate_amplitude_v`` it carries 6.3003 mA and 6.2999 mA. Budget stage 1 for the curve's amplitudes, which are 0.03 V (NMOS) and 0.05 V (PMOS) larger than the line's. The line's conduction angle is a figure of the textbook model only.

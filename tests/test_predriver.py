@@ -1,0 +1,206 @@
+"""Pre-driver description, netlist and benches"""
+
+import cmath
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "netlists" / "predriver.spice"
+SIZES = ROOT / "blocks" / "predriver" / "sizes.toml"
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+predriver = load("predriver_description", ROOT / "blocks" / "predriver" / "predriver.py")
+benches = load("predriver_benches", ROOT / "blocks" / "predriver" / "benches.py")
+
+
+def subcircuits(text):
+    """Device lines of every subcircuit, by subcircuit and device name"""
+    cells, name = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            name = fields[1]
+            cells[name] = {}
+        elif fields[0].lower() == ".ends":
+            name = None
+        elif name and fields[0][0] in "Xx" and not line.startswith("*"):
+            cells[name][fields[0]] = fields
+    return cells
+
+
+def parameters(fields):
+    values = {}
+    for field in fields:
+        if "=" in field:
+            key, value = field.split("=", 1)
+            values[key.lower()] = value
+    return values
+
+
+def microns(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)u", text)
+    if not match:
+        raise AssertionError(f"{text!r} is not a length in um")
+    return float(match.group(1))
+
+
+# netlist against the sizing script
+
+@pytest.fixture(scope="module")
+def netlist():
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing; run make netlists")
+    print(f"reading {NETLIST}")
+    return subcircuits(NETLIST.read_text())
+
+
+@pytest.mark.parametrize("kind, device, line, replica", [
+    ("nmos", "XM2N", "pd_line_n2", "XMR"),
+    ("pmos", "XM2P", "pd_line_p2", "XMR"),
+])
+def test_output_stage_matches_sizing(netlist, kind, device, line, replica):
+    sizes = tomllib.loads(SIZES.read_text())[kind]
+    print(f"comparing {device} and its replica with sizes.toml [{kind}]")
+    main = parameters(netlist["pd_half"][device])
+    copy = parameters(netlist[line][replica])
+    finger = float(sizes["finger_width_um"])
+    assert int(main["ng"]) == int(sizes["fingers"])
+    assert microns(main["w"]) == pytest.approx(finger * int(sizes["fingers"]), rel=1e-4)
+    assert microns(main["l"]) == pytest.approx(float(sizes["length_um"]))
+    assert int(copy["ng"]) == int(sizes["replica_fingers"])
+    assert microns(copy["w"]) == pytest.approx(finger * int(sizes["replica_fingers"]), rel=1e-4)
+    assert int(main["ng"]) / int(copy["ng"]) == pytest.approx(float(sizes["mirror_ratio"]))
+    units = parameters(netlist[line]["XMPI" if kind == "nmos" else "XMNI"])
+    assert int(units["ng"]) == int(sizes["line_units"])
+
+
+def test_output_stage_refuses_a_garbled_table(tmp_path):
+    broken = tmp_path / "sizes.toml"
+    broken.write_text("[nmos]\nfinger_width_um = 1.75\n")
+    print("reading a table without the PMOS and without finger counts")
+    with pytest.raises(KeyError):
+        predriver.output_stage(broken)
+    broken.write_text("[nmos\n")
+    with pytest.raises(tomllib.TOMLDecodeError):
+        predriver.output_stage(broken)
+
+
+def test_no_own_cell_carries_a_multiplier(netlist):
+    own = set(netlist)
+    for cell, devices in netlist.items():
+        for name, fields in devices.items():
+            model = [field for field in fields if "=" not in field][-1]
+            if model in own:
+                assert "m" not in parameters(fields), f"{cell}.{name} has m="
+
+
+# benches
+
+def test_bench_refuses_a_symbol_with_other_pins(tmp_path, monkeypatch):
+    folder = tmp_path / "blocks" / "predriver"
+    folder.mkdir(parents=True)
+    shutil.copy(ROOT / "blocks" / "predriver" / "predriver.sym", folder)
+    text = (folder / "predriver.sym").read_text().replace("name=EN dir", "name=ENABLE dir")
+    (folder / "predriver.sym").write_text(text)
+    monkeypatch.setattr(benches, "ROOT", tmp_path)
+    print("drawing the dc bench against a symbol whose EN pin is renamed")
+    with pytest.raises(SystemExit, match="ENABLE"):
+        benches.dc_bench()
+
+
+def test_bench_refuses_a_symbol_without_pins(tmp_path, monkeypatch):
+    folder = tmp_path / "blocks" / "predriver"
+    folder.mkdir(parents=True)
+    (folder / "predriver.sym").write_text("v {xschem version=3.4.8RC file_version=1.3}\n")
+    monkeypatch.setattr(benches, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match="no pins"):
+        benches.ac_bench()
+    (folder / "predriver.sym").unlink()
+    with pytest.raises(SystemExit, match="no symbol"):
+        benches.ac_bench()
+
+
+# Tian's method against a loop of known phase margin
+
+LOOP_GAIN = 100.0
+POLES_HZ = (1e5, 3e7)
+
+
+def hand_margin():
+    """Phase margin of T(f) = A / ((1 + jf/p1)(1 + jf/p2))"""
+    def magnitude(frequency):
+        return LOOP_GAIN / math.prod(abs(1 + 1j * frequency / pole) for pole in POLES_HZ)
+
+    low, high = 1.0, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    crossing = math.sqrt(low * high)
+    phase = -sum(math.degrees(math.atan(crossing / pole)) for pole in POLES_HZ)
+    return 180 + phase, crossing
+
+
+def loop_deck():
+    """Two transconductance stages in a ring, opened by the bench's probe pair"""
+    first, second = POLES_HZ
+    resistance = 10e3
+    gm = math.sqrt(LOOP_GAIN) / resistance
+    lines = [
+        "ideal loop for the phase margin arithmetic",
+        "VI2 v2d v2a dc 0 ac 0",
+        "II2 0 v2d dc 0 ac 0",
+        f"G1 0 n1 v2d 0 {gm:g}",
+        f"R1 n1 0 {resistance:g}",
+        f"C1 n1 0 {1 / (2 * math.pi * first * resistance):g}",
+        f"G2 v2a 0 n1 0 {gm:g}",
+        f"R2 v2a 0 {resistance:g}",
+        f"C2 v2a 0 {1 / (2 * math.pi * second * resistance):g}",
+        ".control",
+        "alter @vi2[acmag] = 1", "ac dec 50 1k 10g",
+        "alter @vi2[acmag] = 0", "alter @ii2[acmag] = 1", "ac dec 50 1k 10g",
+    ]
+    lines += benches.tian("2", "vi2", "v2d", ("ac1", "ac2"))
+    lines += ["meas ac ugf when m2=1 fall=1", "meas ac phase find p2 when m2=1 fall=1",
+              "let pm_deg = 180 + phase", "print pm_deg", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_tian_phase_margin_matches_hand_calculation(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "loop.sp"
+    deck.write_text(loop_deck())
+    print("running the ideal two-pole loop through the bench's loop-gain lines")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    match = re.search(r"^pm_deg\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)
+    assert match, result.stdout[-2000:] + result.stderr[-2000:]
+    margin, crossing = hand_margin()
+    print(f"phase margin {float(match.group(1)):.2f} deg in ngspice, {margin:.2f} deg by the formula, "
+          f"crossing at {crossing:.4g} Hz")
+    assert float(match.group(1)) == pytest.approx(margin, abs=0.5)
+
+
+def test_hand_margin_of_the_ideal_loop():
+    margin, crossing = hand_margin()
+    # two poles far apart: the crossing is near A * p1 and the margin near 90 degrees minus the second pole's lag
+    assert crossing == pytest.approx(LOOP_GAIN * POLES_HZ[0], rel=0.05)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(crossing / POLES_HZ[1])), abs=1.0)

@@ -1,0 +1,341 @@
+"""Cells described in Python, drawn for xschem."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cases import schematic_cells as cases
+from pegab import schematic
+from pegab.schematic import Cell, SchematicError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE_FILE = "tests/cases/schematic_cells.py"
+WORK = ROOT / "build" / "test_schematic"
+
+STAGE = """.subckt sch_stage A Y VDD VSS
+XMP Y A VDD VDD sg13_hv_pmos w=7u l=0.4u ng=2 m=1
+XMN Y A VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+XRF Y filt VSS rppd w=0.5u l=4.0u b=0 m=1
+XCF filt VSS cap_cmim w=7.0u l=7.0u m=1
+.ends
+"""
+CHAIN = """.subckt sch_chain OUT VSS IN VDD
+XI1 IN mid VDD VSS sch_stage
+XI2 mid OUT VDD VSS sch_stage
+XMLOAD OUT VDD VSS VSS sg13_hv_nmos w=5u l=1.0u ng=4 m=1
+.ends
+"""
+
+# every instance's box as xschem draws it, written to the file named by BOXES
+BOX_SCRIPT = """set out [open $::env(BOXES) w]
+for {set i 0} {$i < [xschem get instances]} {incr i} {
+  set name [xschem getprop instance $i name]
+  puts $out "$name [lindex [split [xschem instance_bbox $name] \\n] 0]"
+}
+close $out
+exit
+"""
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    """The case drawn inside the repository, as committed files are, and netlisted by xschem."""
+    shutil.rmtree(WORK, ignore_errors=True)
+    top = cases.chain()
+    written = schematic.write(top, WORK / "cells", command=f"python -m pegab.schematic "
+                              f"{CASE_FILE}:chain --out {WORK.relative_to(ROOT)}/cells")
+    netlist = schematic.netlist(WORK / "cells" / "sch_chain.sch", WORK / "netlist")
+    print("drew", len(written), "files, netlist", netlist, flush=True)
+    return top, written, netlist.read_text()
+
+
+# description
+
+def test_spice_text_of_each_cell():
+    top = cases.chain()
+    print(top.spice(), flush=True)
+    assert cases.stage().spice() == STAGE
+    assert top.spice() == CHAIN
+    assert schematic.spice(top) == STAGE + "\n" + CHAIN
+
+
+def test_hierarchy_lists_each_cell_once_children_first():
+    names = [cell.name for cell in schematic.hierarchy(cases.chain())]
+    print(names, flush=True)
+    assert names == ["sch_stage", "sch_chain"]
+
+
+def test_equal_cells_built_twice_are_one_cell():
+    top = Cell("sch_pair", ["IN", "OUT", "VDD", "VSS"])
+    top.x("I1", cases.stage(), A="IN", Y="mid", VDD="VDD", VSS="VSS")
+    top.x("I2", cases.stage(), A="mid", Y="OUT", VDD="VDD", VSS="VSS")
+    names = [cell.name for cell in schematic.hierarchy(top)]
+    print(names, flush=True)
+    assert names == ["sch_stage", "sch_pair"]
+
+
+def test_ports_default_to_inout():
+    cell = Cell("sch_port", ["A", "B"], {"A": "input"})
+    assert [cell.direction(port) for port in cell.ports] == ["input", "inout"]
+
+
+@pytest.mark.parametrize("build", list(cases.REFUSALS), ids=lambda build: build.__name__)
+def test_bad_description_is_refused_before_writing(build, tmp_path):
+    out = tmp_path / "out"
+    with pytest.raises(SchematicError) as error:
+        schematic.write(build(), out)
+    message = str(error.value)
+    print(build.__name__, "->", message, flush=True)
+    assert "sch_bad" in message and cases.REFUSALS[build] in message
+    assert not out.exists()
+
+
+def looped():
+    cell = Cell("sch_loop", ["A"])
+    cell.x("I1", cell, A="A")
+    return cell
+
+
+def case_clash():
+    cell = Cell("sch_case", ["OUT", "IN", "VSS"])
+    cell.n("M1", "out", "IN", "VSS", w=2.0)
+    return cell
+
+
+# faulty cell -> what the refusal must say
+CELL_REFUSALS = {
+    "spaced cell name": (lambda: Cell("sch bad", ["A"]), "'sch bad'"),
+    "kit device name": (lambda: Cell("rppd", ["A"]), "rppd"),
+    "repeated port": (lambda: Cell("sch_ports", ["A", "B", "a"]), "port a"),
+    "port named m": (lambda: Cell("sch_ports", ["A", "m"]), "port named m"),
+    "unknown direction": (lambda: Cell("sch_ports", ["A"], {"A": "sideways"}), "sideways"),
+    "direction of no port": (lambda: Cell("sch_ports", ["A"], {"B": "input"}), "'B'"),
+    "nets differing in case": (case_clash, "OUT, out"),
+    "cell in itself": (looped, "I1"),
+}
+
+
+@pytest.mark.parametrize("fault", list(CELL_REFUSALS))
+def test_bad_cell_is_refused(fault, tmp_path):
+    build, expected = CELL_REFUSALS[fault]
+    with pytest.raises(SchematicError) as error:
+        schematic.write(build(), tmp_path / "out")
+    print(fault, "->", error.value, flush=True)
+    assert expected in str(error.value)
+    assert not (tmp_path / "out").exists()
+
+
+# drawing
+
+def test_files_name_the_command_that_wrote_them(drawn):
+    _, written, _ = drawn
+    assert sorted(path.name for path in written) == [
+        "sch_chain.sch", "sch_chain.sym", "sch_stage.sch", "sch_stage.sym"]
+    for path in written:
+        first, second = path.read_text().splitlines()[:2]
+        print(path.name, second, flush=True)
+        assert first.startswith("v {xschem version=")
+        assert second.startswith("* Generated by 'python -m pegab.schematic ")
+        assert "edit the generator, not this file" in second
+
+
+def test_only_kit_and_generated_symbols_are_used(drawn):
+    _, written, _ = drawn
+    allowed = {"sg13g2_pr/sg13_hv_nmos.sym", "sg13g2_pr/sg13_hv_pmos.sym", "sg13g2_pr/rppd.sym",
+               "sg13g2_pr/cap_cmim.sym", "lab_pin.sym", "ipin.sym", "opin.sym", "iopin.sym",
+               "build/test_schematic/cells/sch_stage.sym"}
+    for path in written:
+        used = set(re.findall(r"^C \{([^}]+)\}", path.read_text(), re.M))
+        print(path.name, sorted(used), flush=True)
+        assert used <= allowed
+
+
+def test_symbol_pins_follow_port_order(drawn):
+    _, written, _ = drawn
+    for path in written:
+        if path.suffix != ".sym":
+            continue
+        text = path.read_text()
+        pins = re.findall(r"^B 5 .*\{name=(\S+) dir=(\S+)\}", text, re.M)
+        print(path.name, pins, flush=True)
+        assert "type=subcircuit" in text and 'format="@spiceprefix@name @pinlist @symname"' in text
+    stage_pins = re.findall(r"^B 5 \S+ (\S+) \S+ \S+ \{name=(\S+) dir=(\S+)\}",
+                            (WORK / "cells" / "sch_stage.sym").read_text(), re.M)
+    assert [(name, direction) for _, name, direction in stage_pins] == [
+        ("A", "in"), ("Y", "out"), ("VDD", "inout"), ("VSS", "inout")]
+
+
+def test_no_two_parts_overlap(drawn):
+    _, written, _ = drawn
+    for path in written:
+        if path.suffix != ".sch":
+            continue
+
+        # ask xschem for the box of every instance
+        boxes = path.with_suffix(".boxes")
+        script = path.with_suffix(".tcl")
+        script.write_text(BOX_SCRIPT)
+        env = dict(os.environ, BOXES=str(boxes), HOME=str(WORK / "netlist" / "home"))
+        subprocess.run(["xschem", "-q", "-x", "--rcfile", "xschemrc", "--tcl",
+                        "set undo_type memory", "--command", f"source {script}", str(path)],
+                       cwd=ROOT, env=env, stdin=subprocess.DEVNULL, capture_output=True,
+                       timeout=60, check=True)
+
+        # group each label with its device
+        groups = {}
+        for line in boxes.read_text().splitlines():
+            name, _, left, top, right, bottom = line.split()
+            owner = name.split("-")[1] if name.startswith("l-") else name
+            box = [float(left), float(top), float(right), float(bottom)]
+            held = groups.setdefault(owner, box)
+            groups[owner] = [min(held[0], box[0]), min(held[1], box[1]),
+                             max(held[2], box[2]), max(held[3], box[3])]
+        print(path.name, len(groups), "parts", flush=True)
+        assert len(groups) >= 4
+        owners = sorted(groups)
+        for index, first in enumerate(owners):
+            for second in owners[index + 1:]:
+                a, b = groups[first], groups[second]
+                apart = a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1]
+                assert apart, f"{path.name}: {first} {a} overlaps {second} {b}"
+
+
+def test_folder_outside_the_repository_is_named_in_full(tmp_path):
+    top = cases.chain()
+    schematic.write(top, tmp_path / "cells")
+    text = (tmp_path / "cells" / "sch_chain.sch").read_text()
+    assert f"C {{{(tmp_path / 'cells' / 'sch_stage.sym').resolve().as_posix()}}}" in text
+    print(schematic.check_netlist(top, tmp_path / "cells", tmp_path / "netlist"), flush=True)
+
+
+def test_wrong_kit_is_refused(tmp_path):
+    with pytest.raises(SchematicError, match="nokit"):
+        schematic.write(cases.chain(), tmp_path / "out", kit_name="nokit")
+    assert not (tmp_path / "out").exists()
+
+
+# netlist check
+
+def test_xschem_netlist_matches_the_description(drawn):
+    top, _, text = drawn
+    summary = schematic.compare(text, top)
+    print(summary, flush=True)
+    assert summary == "2 subcircuits and 7 devices match"
+    assert re.search(r"^XRF Y filt VSS rppd w=0\.5e-6 l=4e-6 m=1 b=0$", text, re.M)
+
+
+@pytest.mark.parametrize("written", ["w=7u", "w=7.0u", "w=7e-6", "w=7000n", "w=0.007m"])
+def test_number_forms_compare_as_numbers(written):
+    top = cases.chain()
+    text = schematic.spice(top).replace("w=7u l=0.4u", f"{written} l=0.4u")
+    print(written, schematic.compare(text, top), flush=True)
+
+
+def edits():
+    """name -> change of a good netlist that the comparison must refuse."""
+    return {
+        "empty": lambda text: "",
+        "comments only": lambda text: "* nothing here\n",
+        "no ends": lambda text: text[:text.rindex(".ends")],
+        "other width": lambda text: text.replace("w=2u", "w=2.5u"),
+        "other fingers": lambda text: text.replace("ng=2", "ng=3"),
+        "other net": lambda text: text.replace("XMN Y A VSS VSS", "XMN Y A VDD VSS"),
+        "other model": lambda text: text.replace("XMN Y A VSS VSS sg13_hv_nmos",
+                                                 "XMN Y A VSS VSS sg13_lv_nmos"),
+        "lost device": lambda text: re.sub(r"^XMN .*\n", "", text, flags=re.M),
+        "extra device": lambda text: text.replace("XMN ", "XMEXTRA Y A VSS VSS sg13_hv_nmos "
+                                                  "w=2u l=0.45u ng=1 m=1\nXMN ", 1),
+        "lost subcircuit": lambda text: text[text.index(".ends") + 5:],
+        "swapped ports": lambda text: text.replace(".subckt sch_chain OUT VSS IN VDD",
+                                                   ".subckt sch_chain OUT IN VSS VDD"),
+        "lost parameter": lambda text: text.replace(" b=0", ""),
+        "word for a number": lambda text: text.replace("w=2u", "w=two"),
+        "stray line": lambda text: text.replace("XMN ", "this is not spice\nXMN ", 1),
+        "plain device": lambda text: text.replace("XMN ", "R9 Y A 1k\nXMN ", 1),
+        "missing symbol": lambda text: text.replace("XI2 mid OUT VDD VSS sch_stage",
+                                                    "*  I2 -  sch_stage  IS MISSING !!!!"),
+    }
+
+
+@pytest.mark.parametrize("edit", list(edits()))
+def test_garbled_netlist_is_refused(drawn, edit):
+    top, _, text = drawn
+    changed = edits()[edit](text)
+    assert changed != text
+    with pytest.raises(SchematicError) as error:
+        schematic.compare(changed, top)
+    print(edit, "->", error.value, flush=True)
+
+
+def test_absent_netlist_is_refused(tmp_path):
+    with pytest.raises(SchematicError, match="schematic missing"):
+        schematic.check_netlist(cases.chain(), tmp_path, tmp_path / "netlist")
+
+
+def test_schematic_that_lost_its_symbol_is_refused(tmp_path):
+    top = cases.chain()
+    schematic.write(top, tmp_path / "cells")
+    (tmp_path / "cells" / "sch_stage.sym").unlink()
+    with pytest.raises(SchematicError) as error:
+        schematic.check_netlist(top, tmp_path / "cells", tmp_path / "netlist")
+    print(error.value, flush=True)
+
+
+def test_undriven_net_is_refused_and_named(tmp_path):
+    top = Cell("sch_open", ["IN", "OUT", "VDD", "VSS"], {"IN": "input", "OUT": "output"})
+    top.n("M1", "VDD", "OUT", "VSS", w=2.0)
+    top.n("M2", "VDD", "IN", "VSS", w=2.0)
+    schematic.write(top, tmp_path / "cells")
+    assert schematic.undriven(top) == ["sch_open net OUT"]
+    with pytest.raises(SchematicError) as error:
+        schematic.check_netlist(top, tmp_path / "cells", tmp_path / "netlist")
+    print(error.value, flush=True)
+    assert "xschem exited" in str(error.value) and "sch_open net OUT" in str(error.value)
+
+
+def test_missing_xschem_is_refused(tmp_path, monkeypatch):
+    schematic.write(cases.chain(), tmp_path / "cells")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SchematicError, match="xschem is not on the PATH"):
+        schematic.netlist(tmp_path / "cells" / "sch_chain.sch", tmp_path / "netlist")
+
+
+# command line
+
+def run(*arguments):
+    result = subprocess.run([sys.executable, "-m", "pegab.schematic", *arguments], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    print(" ".join(arguments), "->", result.returncode, result.stdout + result.stderr, flush=True)
+    return result
+
+
+def test_command_line_writes_checks_and_prints_spice(tmp_path):
+    out, spice = tmp_path / "cells", tmp_path / "chain.spice"
+    result = run(f"{CASE_FILE}:chain", "--out", str(out), "--spice", str(spice),
+                 "--netlist", str(tmp_path / "netlist"))
+    assert result.returncode == 0
+    assert "2 subcircuits and 7 devices match" in result.stdout
+    assert sorted(path.name for path in out.iterdir()) == [
+        "sch_chain.sch", "sch_chain.sym", "sch_stage.sch", "sch_stage.sym"]
+    assert f"--out {out}'" in (out / "sch_stage.sch").read_text().splitlines()[1]
+    assert spice.read_text().split("\n", 1)[1] == STAGE + "\n" + CHAIN
+
+
+def test_command_line_takes_a_dotted_module(tmp_path):
+    spice = tmp_path / "chain.spice"
+    assert run("tests.cases.schematic_cells:chain", "--spice", str(spice)).returncode == 0
+    assert spice.read_text().endswith(CHAIN)
+
+
+@pytest.mark.parametrize("spec", ["tests.cases.schematic_cells:nothing",
+                                  "tests/cases/none.py:chain", "tests.cases.schematic_cells",
+                                  "tests.cases.schematic_cells:unknown_pin"])
+def test_command_line_refuses(spec, tmp_path):
+    result = run(spec, "--out", str(tmp_path / "out"))
+    assert result.returncode == 1 and "error:" in result.stderr
+    assert not (tmp_path / "out").exists()

@@ -2,6 +2,8 @@
 
 Pegab draws analog layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). Every transistor and tap is a PCell of the kit's SG13_dev library, placed through `klayout -zz -r`. Pegab draws the finger pattern, the dummies, the gate and source straps, the Metal2 pins and the guard ring around them, and writes the xschem wrapper schematic that matches each layout. The primitives are current mirrors, differential pairs, interdigitated and common-centroid arrays, and substrate and n-well rings. Their datasheet is `doc/primitives.rst`.
 
+The first block built on the library is a differential class-AB pre-driver (`blocks/predriver/`), which drives 100 ohm at 100 MHz from 3.3 V with an enable pin. Its schematic is written from a Python description with the kit's symbols, and its study is `doc/predriver_study.rst`.
+
 ## Commands
 
 You need the ihp-sg13g2 kit under `$PDK_ROOT`, a Python with `klayout.db` in `$PYTHON_EXE`, and KLayout, xschem, ngspice, Magic, Netgen and `signoff` on the PATH. `signoff` is the project's sign-off tool, and the project cannot be signed off without it.
@@ -18,11 +20,12 @@ The parts of the build can be run alone:
 | target | output |
 | --- | --- |
 | `make layouts` | `build/gds/CELL.gds`, the ring report `build/layout/CELL.json`, and the generated schematics in `build/wrappers` and `build/generated/cells` |
-| `make netlists` | `build/netlists/CELL.spice` from the committed wrappers, and `build/benches/NAME.spice` from the testbenches |
+| `make netlists` | `build/netlists/CELL.spice` from the committed wrappers and the pre-driver's schematic, `build/benches/NAME.spice` from the testbenches, and fresh copies of the generated files under `build/generated/` for sign-off's `rebuilt` check |
 | `make rules` | the guard-ring rule on every built layout that holds devices |
 | `make klvs` | the kit's KLayout LVS deck on every size, read from its LVS database |
 | `make unit` | the pytest suite |
 | `make sizes` | `blocks/predriver/sizes.toml`, the output-stage sizes from `blocks/predriver/targets.toml` and an ngspice sweep (see `doc/sizing.rst`) |
+| `make schematics` | the pre-driver's xschem schematics and symbols in `blocks/predriver/` and its testbenches `benches/predriver_*.sch`, written from `blocks/predriver/predriver.py` and `blocks/predriver/benches.py` (committed) |
 | `make pictures` | the layout pictures in `doc/`, rendered by KLayout |
 
 ## Using the library
@@ -84,7 +87,7 @@ Sizes are listed once, in `cells/sizes.toml`. Wrappers, parametric array schemat
 | --- | --- |
 | `pegab/` | the library (`kit`, `limits`, `device`, `route`, `guard`, `pattern`, `primitives`, `rules`, `klvs`) and the build scripts (`build_layouts`, `wrappers`, `benches`, `configs`) |
 | `pegab/rf/` | the drain-current relations of the amplifier classes, and the RF measurements that the pre-driver's benches run as post scripts (`python -m pegab.rf.measure KIND`, see `doc/measurement.rst`) |
-| `blocks/predriver/` | the pre-driver's sizing script, its targets and the sizes it writes |
+| `blocks/predriver/` | the pre-driver's description (`predriver.py`), its generated schematics and symbols, the bench generator, the enable study script, and the sizing script with its targets and the sizes it writes |
 | `cells/` | the size table, the parametric mirror schematics and symbols, the generated array and pair schematics (`generated/`) and the generated wrappers |
 | `benches/` | xschem testbenches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
