@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every fault found by the reviews of the plan, with the case that shows it, its severity, what was done, and the test or run that covers it. Findings 1 to 11 come from the first review of the plan, which simulated each case with the kit's hv models. Cases R2.1 to R2.4 come from a second review, which read the plan and the specification and simulated nothing. Findings 12 to 17 come from trying the library as a new user would, probing the measurement code with inputs of known answer, and simulating the pre-driver's signal path at every corner. A covering test or run that does not exist yet says so, and the open item has its row in ``signoff/pending``.
+This table carries every fault found by the reviews of the plan, with the case that shows it, its severity, what was done, and the test or run that covers it. Findings 1 to 11 come from the first review of the plan, which simulated each case with the kit's hv models. Cases R2.1 to R2.4 come from a second review, which read the plan and the specification and simulated nothing. Findings 12 to 17 come from trying the library as a new user would, probing the measurement code with inputs of known answer, and simulating the pre-driver's signal path at every corner. Findings 18 and 19 come from the review of the changed plan. Cases R3.1 to R3.7 come from a third review of the built schematic, given only the specification, the plan and the design section of the schematic study, which simulated each case at its worst corner with its own decks (mismatch drawn with the kit's mismatch sections and fixed seeds). A covering test or run that does not exist yet says so, and the open item has its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,43 @@ This table carries every fault found by the reviews of the plan, with the case t
      - high
      - The one-shot clamps both stage 1 outputs to VDD/2 (PX) and then to the tap (PK) while the gates are precharged, and a stage 1 common-mode loop with DC-coupled correction devices removes the common-mode offset. Over mismatch this is not enough: the stage 1 differential offset released at the end of PK, the output gates' unfinished precharge and the one-sided output common-mode loop keep most samples over the limit.
      - Without mismatch, ``signoff run signoff/predriver.toml`` on 2026-12-23 meets the row at the three corners (170.1 ns at ss_hot). Over 30 mismatch samples (``python blocks/predriver/study.py --corner CORNER --samples 30 --jobs 3``, each sample against its own settled amplitude), 23 of 30 exceed 200 ns at ss_hot and 22 of 30 at ff_cold, with worst figures of 1010 and 802 ns and some samples not settled at 1.5 us. Listed as ``pegab:miss:enable-mismatch``; the schematic study, section Enable time, gives the causes shown in one failing sample.
+   * - 19
+     - The feasibility load held its centre at VDD/2 and supplied the difference of the output devices' average currents, about 5.4 mA a side near P1dB at ss_hot. With the specification's load and a loop with 20 um correction devices, P1dB at ss_hot fell from +12.2 to +9.7 dBm and the output common mode fell to 0.9 V.
+     - medium
+     - Not mended yet. The p1db bench is to run with the specification's load and the real loop, print the output common mode at each level, and measure the loop's phase margin at the largest level.
+     - Not run yet: the p1db bench (``predriver:spec:op1db_dbm``). Case R3.4 shows the loop out of range at ff_cold below P1dB.
+   * - R3.1
+     - Enable with mismatch: ss_hot seed 12 takes 293 ns and ff_cold seed 23 takes 302 ns against a copy held high with the same seed, because the output common-mode loop leaves its range after the precharge ends (output common mode near 50 mV at ff_cold seed 23, its correction gate at its limit, the amplitude 4.7 dB low).
+     - high
+     - Not mended. The study's 30-sample runs confirm the miss at both corners.
+     - ``python blocks/predriver/study.py --corner CORNER --samples 30 --jobs 3``: 23 of 30 over 200 ns at ss_hot and 22 of 30 at ff_cold (``pegab:miss:enable-mismatch``).
+   * - R3.2
+     - Without mismatch at ss_hot, the output common mode sits at 2.71 to 2.79 V from 200 to 300 ns after EN, against 1.55 V settled, with the output correction device off, and comes back within 50 mV only about 1.1 us after EN. The enable row reads 170 ns because the amplitude is only 0.4 dB low, so the row cannot see that the output has no large-signal headroom for about 1 us. The stage 1 common mode is still 35 mV from its end when the drivers let go, which contradicts the design section's claim that the stage 1 outputs settle while the output gates are held.
+     - high
+     - Not mended. The design section of the schematic study now says that the gates and the stage 1 outputs are still moving when the drivers let go.
+     - The enable study without mismatch (``python blocks/predriver/study.py --corner ss_hot``) shows the output correction gate 559 mV from the copy held enabled at 500 ns. No row holds the output common mode after enable (``pegab:miss:enable-mismatch``).
+   * - R3.3
+     - The stage 1 common-mode loop has a DC loop gain of only 8.0 to 9.2 dB, so it removes about 70 % of a common-mode error. The X common-mode error is 13 to 59 mV without mismatch and reaches +241 mV at ff_cold seed 23, where the loop gain peaks at -5.4 dB and never crosses unity, so the phase-margin measure fails. The cm1_pm row runs without mismatch and cannot show it.
+     - high
+     - Not mended. The current-mode amplifier's loop gain is fixed by the correction current over the thermal voltage times the X node resistance, so a larger range or gain needs a voltage-gain stage or a larger correction current.
+     - Not covered by a row. Listed with the enable miss (``pegab:miss:enable-mismatch``).
+   * - R3.4
+     - Under drive at ff_cold without mismatch, +11.1 dBm at the output (the stage still expanding) puts the output common mode at 1.00 V against VREF 1.82 V, with the correction gate at its limit. With mismatch the static output common-mode error spans -101 to +113 mV at ss_hot and -78 to +174 mV at ff_cold.
+     - medium
+     - Not mended yet; this is finding 19.
+     - Not run yet: the p1db bench (``predriver:spec:op1db_dbm``).
+   * - R3.5
+     - The output stays muted (-19 dB) until about 150 ns after EN at ss_hot and the last window ends at 163.6 ns, so the enable time is set by the windows, with about 30 ns of margin against the limit and nothing for mismatch. The windows follow the corners and ss_hot is the worst of the ss points tried.
+     - low
+     - Not mended; the windows are the budget of the enable time.
+     - The enable bench in ``signoff run signoff/predriver.toml`` (170.1 ns at ss_hot).
+   * - R3.6
+     - Targets of the plan missed with the limits met: gain at ss_hot 7.07 dB at worst of 30 samples against the 8 dB target, quiescent current at ff_cold 1.947 mA at worst of 30 samples against the 1.9 mA target.
+     - low
+     - Recorded in the schematic study (sections Quiescent current and Gain).
+     - ``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30`` and the parts bench at ff_cold with 30 samples.
+   * - R3.7
+     - The study's enable over mismatch compares each sample with its own amplitude at the end of a 1.5 us run. Where the bias has not settled by then (ff_cold seed 12 is still 140 mV off in output common mode at 1.39 us), the figure reads 6 to 7 ns shorter than against a copy held high with the same seed.
+     - low
+     - Not mended. The study refuses a sample whose amplitude still drifts by more than 0.05 dB over its last ten periods, and reports it as not settled; a slower drift passes. The failing counts stand, and a figure within 200 ns may read a few ns short.
+     - Named in the schematic study, section Enable time over mismatch.

@@ -73,7 +73,7 @@ EN is buffered by sg13_hv inverters and starts a chain of RC delays (rppd and cm
      - from 126 ns
      - connects the 30 kohm bias resistors
 
-The drivers follow a copy of each line rather than the line itself, because the drivers' gate charge and their turn-off kick the lines, whose followers carry 4.4 uA. Their mirror loads are sized to the current density of the device each one precharges, which brings their offset under 2.6 mV at all three corners. The tap clamp is released before the drivers, so that the stage 1 outputs reach their own common mode while the output gates are still held.
+The drivers follow a copy of each line rather than the line itself, because the drivers' gate charge and their turn-off kick the lines, whose followers carry 4.4 uA. Their mirror loads are sized to the current density of the device each one precharges, which brings their offset under 2.6 mV at all three corners. The tap clamp is released before the drivers, so that the stage 1 outputs can move towards their own common mode while the output gates are still held. They do not get there: at ss_hot the stage 1 common mode is still 35 mV from its end when the drivers let go (case R3.2 of the design review, and the section Enable time below).
 
 Quiescent current
 -----------------
@@ -212,7 +212,7 @@ The output gates do not reach their lines within the precharge window, and the o
 Enable time over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The kit draws the mismatch of every device instance apart, so a copy held enabled in the same deck has its own gain, which differs from the stepped copy's by about 0.3 dB at one sigma, the size of the 0.5 dB band. The mismatch runs therefore compare each sample with its own amplitude over the last ten periods of a 1.5 us run: ``python blocks/predriver/study.py --corner CORNER --samples 30 --jobs 3``.
+The kit draws the mismatch of every device instance apart, so a copy held enabled in the same deck has its own gain, which differs from the stepped copy's by about 0.3 dB at one sigma, the size of the 0.5 dB band. The mismatch runs therefore compare each sample with its own amplitude over the last ten periods of a 1.5 us run: ``python blocks/predriver/study.py --corner CORNER --samples 30 --jobs 3``. A sample whose amplitude still drifts by more than 0.05 dB over those periods has no figure and counts as not settled. A slower drift passes, and the third review showed a sample whose figure read 6 to 7 ns shorter this way than against a copy held high with the same seed (case R3.7 of the design review).
 
 .. list-table::
    :header-rows: 1
