@@ -10,14 +10,14 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 CONFIGS := signoff/primitives.toml signoff/predriver.toml
 PREDRIVER := blocks/predriver/predriver.py
 
-.PHONY: all layouts netlists schematics signoff rules klvs sizes unit test pictures clean
+.PHONY: all layouts netlists schematics signoff rules klvs sizes unit test pictures plots crossings clean
 
 all: layouts netlists signoff
 
 # pytest lives in a venv over the Python that has klayout.db
 $(TEST_PYTHON):
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install -q pytest
+	$(VENV)/bin/pip install -q pytest matplotlib
 
 layouts:
 	@rm -rf build/gds build/layout build/wrappers build/generated/cells
@@ -76,6 +76,17 @@ unit: $(TEST_PYTHON) layouts netlists
 test: unit rules klvs signoff
 
 PICTURES := nmirror_1to4_w2_l1 diffpair_u4_w2_l1 ncc_4x4_k4_w2_l1
+
+# the datasheet's plots and specification table, from the records of the last signoff run of
+# the pre-driver (committed); RUN names that run, as "signoff run signoff/predriver.toml on DATE"
+plots: $(TEST_PYTHON)
+	$(TEST_PYTHON) blocks/predriver/plots.py --runs build/signoff/predriver/spec --out doc --run "$(RUN)"
+
+# the pre-driver at the crossings of the specification's ranges, for the schematic study
+CROSSINGS := ss_cold,ff_hot_3v0,ff_hot_3v6,ss_bcs,ff_wcs
+crossings:
+	signoff sim signoff/predriver_crossings.toml dc ac enable p1db --schematic --corner $(CROSSINGS) \
+	  --out build/crossings
 
 pictures:
 	@for cell in $(PICTURES); do \

@@ -75,8 +75,8 @@ This table carries every fault found by the reviews of the plan, with the case t
    * - R2.2
      - The crossings run only the dc bench, whose two rows have upper limits alone, so a block starved of headroom at ss and -40 C passes with a low current while its gain, enable time and P1dB are never measured there.
      - high
-     - None yet, because the pre-driver is not built. The crossings are to run the dc, ac and enable benches, and p1db once on the schematic netlist, each held to its locked limit.
-     - Not run yet (``pegab:review_crossing_benches``, ``pegab:crossings``).
+     - The crossings run the dc, ac, enable and p1db benches on the schematic, each held to its locked limit (``signoff/predriver_crossings.toml``, ``make crossings``).
+     - ``signoff sim signoff/predriver_crossings.toml dc ac enable p1db --schematic`` at the five crossings on 2026-12-23 (the schematic study, section Crossings): the enable time misses at four of five and the gain at ss with bcs passives misses by 0.05 dB at worst of 30 samples (``pegab:crossings``).
    * - R2.3
      - A ptap ring left unconnected to VSS in the pre-driver's layout passes signoff's LVS (taps are wires, so Magic joins it through the substrate), the extracted benches and the guard-ring rule, which checks shape and not net.
      - high
@@ -125,12 +125,12 @@ This table carries every fault found by the reviews of the plan, with the case t
    * - 19
      - The feasibility load held its centre at VDD/2 and supplied the difference of the output devices' average currents, about 5.4 mA a side near P1dB at ss_hot. With the specification's load and a loop with 20 um correction devices, P1dB at ss_hot fell from +12.2 to +9.7 dBm and the output common mode fell to 0.9 V.
      - medium
-     - Not mended yet. The p1db bench is to run with the specification's load and the real loop, print the output common mode at each level, and measure the loop's phase margin at the largest level.
-     - Not run yet: the p1db bench (``predriver:spec:op1db_dbm``). Case R3.4 shows the loop out of range at ff_cold below P1dB.
+     - Not mended. The p1db bench runs with the specification's load and the real loop and prints the output common mode at each level. Wider PMOS output devices and a slow trim of the PMOS line were tried on copies and not kept (the schematic study, section Large signals).
+     - ``signoff sim signoff/predriver.toml p1db --schematic --corner CORNER`` on 2026-12-23: P1dB +14.53, +16.75 and +18.34 dBm at ss_hot, tt and ff_cold, but the output common mode falls to 0.92, 0.70 and 0.59 V under drive, out of the loop's range (``pegab:output_cm_drive``). The loop's phase margin at the largest level is not measured (``pegab:cmfb_pm_drive``).
    * - R3.1
      - Enable with mismatch: ss_hot seed 12 takes 293 ns and ff_cold seed 23 takes 302 ns against a copy held high with the same seed, because the output common-mode loop leaves its range after the precharge ends (output common mode near 50 mV at ff_cold seed 23, its correction gate at its limit, the amplitude 4.7 dB low).
      - high
-     - Not mended. The study's 30-sample runs confirm the miss at both corners.
+     - Not mended. The study's 30-sample runs confirm the miss at both corners. Four changes were tried on copies (section Enable time over mismatch of the schematic study); the best, with the stage 1 gates released first on 3 kohm and stronger precharge drivers that follow the lines, brings ss_hot to 1 of 6 samples over 200 ns and leaves ff_cold at 3 of 6. It changes the architecture and is not adopted before a review.
      - ``python blocks/predriver/study.py --corner CORNER --samples 30 --jobs 3``: 23 of 30 over 200 ns at ss_hot and 22 of 30 at ff_cold (``pegab:miss:enable-mismatch``).
    * - R3.2
      - Without mismatch at ss_hot, the output common mode sits at 2.71 to 2.79 V from 200 to 300 ns after EN, against 1.55 V settled, with the output correction device off, and comes back within 50 mV only about 1.1 us after EN. The enable row reads 170 ns because the amplitude is only 0.4 dB low, so the row cannot see that the output has no large-signal headroom for about 1 us. The stage 1 common mode is still 35 mV from its end when the drivers let go, which contradicts the design section's claim that the stage 1 outputs settle while the output gates are held.
@@ -145,8 +145,8 @@ This table carries every fault found by the reviews of the plan, with the case t
    * - R3.4
      - Under drive at ff_cold without mismatch, +11.1 dBm at the output (the stage still expanding) puts the output common mode at 1.00 V against VREF 1.82 V, with the correction gate at its limit. With mismatch the static output common-mode error spans -101 to +113 mV at ss_hot and -78 to +174 mV at ff_cold.
      - medium
-     - Not mended yet; this is finding 19.
-     - Not run yet: the p1db bench (``predriver:spec:op1db_dbm``).
+     - Not mended; this is finding 19.
+     - The p1db bench shows it at every corner (finding 19, ``pegab:output_cm_drive``).
    * - R3.5
      - The output stays muted (-19 dB) until about 150 ns after EN at ss_hot and the last window ends at 163.6 ns, so the enable time is set by the windows, with about 30 ns of margin against the limit and nothing for mismatch. The windows follow the corners and ss_hot is the worst of the ss points tried.
      - low

@@ -170,7 +170,7 @@ The parts bench prints the differential DC offset between the two stage 1 output
      - 1.13 V differential
      - 0.38 V
 
-The offset stays under a third of the swing at both corners. The ratio is a small-signal figure, and the p1db bench will replace it with the swing at P1dB.
+The offset stays under a third of the swing at both corners. The ratio is a small-signal figure; the p1db bench does not record the stage 1 swing yet, so the swing at P1dB itself is not shown.
 
 Enable time
 -----------
@@ -244,4 +244,199 @@ One failing sample at ss_hot was run again with its inner signals written out (s
 - When the stage 1 clamp opens at 155 ns, the stage 1 differential offset of that sample (27 mV at the end, 54 mV in its first periods) reaches the output gates through the 10 pF couplings once the drivers let go. The gates then recover only through their 30 kohm bias resistors and the slow drift of the stage 1 offset itself, which follows the stage 1 gates back to their lines with a time constant of several hundred ns.
 - The output common-mode loop can only add pull-up current (0 to about 140 uA a side), so a gate error near 10 mV takes it out of its range. In seed 6 the output common mode sits near 2.9 V, with the correction device off, until about 1 us after EN.
 
-Making the line followers four times larger in area, so that the copy that feeds each driver matches the line better, did not help: 5 of the first 6 samples at ss_hot still took over 200 ns (173 to 768 ns). A redesign of the precharge and of the output common-mode correction is the next step. The locked enable row holds the block without mismatch, and the row is met there at all three corners.
+Four changes were tried on copies of the block, each over the first 6 mismatch samples with the same study script (the kit draws each instance's mismatch apart, so a seed is a different sample once devices are added or removed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ss_hot, 6 samples: worst, median, over 200 ns
+     - ff_cold, 6 samples
+     - What else it changed
+   * - line followers and their current sources four times larger in area, so that the copy that feeds each driver matches the line better
+     - 768, 551 ns, 5 of 6
+     - not run
+     - the lines start more slowly: 548 ns without mismatch at ss_hot on the study's deck
+   * - stage 1 gate bias resistors of 3 kohm instead of 30 kohm, released by a window of their own at the end of PX, before the output gates; stronger X precharge switches; the output gates' drivers doubled
+     - no figure for the one sample run (seed 6): the output common mode fell to VSS and had not settled at 1.5 us
+     - not run
+     - 174.5 ns without mismatch at ss_hot
+   * - the second attempt, with each driver following its line directly, the copy followers removed
+     - 669, 325 ns, 4 of 6
+     - 639, 163 ns, 2 of 6
+     - 175.8 ns without mismatch at ss_hot
+   * - the third attempt, with all four drivers doubled and the X precharge switches at 16 PMOS and 10 NMOS fingers
+     - 239, 174 ns, 1 of 6
+     - 600, 267 ns, 3 of 6
+     - without mismatch 174.6, 146.8 and 104.8 ns; quiescent current 1.909 mA at worst of 30 at ff_cold; gain 6.79 dB at worst of 30 at ss_hot; power-down 0.448 uA at ff, 3.6 V, 125 C; phase margins 131 to 136 and 81 to 101 degrees
+
+The last attempt halves the median at ss_hot and keeps every row, but it still misses at ff_cold, where the stage 1 gates are released only 21 ns before the output gates, the release kicks the lines (line N2 by 41 mV), and the stage 1 common mode is still 60 to 106 mV from its end when the output gates are released. It changes the architecture (a new window, no copy followers) and is not adopted until it has been reviewed; its next steps are a delay stage of its own for the stage 1 release, driver inputs kept off the lines at the release, and an output common-mode correction with range in both directions. These runs were made on copies of the block with the same commands; their figures are over 6 samples, not 30. The locked enable row holds the block without mismatch, and the row is met there at all three corners.
+
+Crossings
+---------
+
+The specification's corners put the process and the temperature at opposite ends. The crossings run the process at the other end of the temperature or the supply, or with the passives of the other corner, each with the IBIAS of the nearer corner: ``signoff/predriver_crossings.toml`` defines them, and ``signoff sim signoff/predriver_crossings.toml dc ac enable --schematic --corner ss_cold,ff_hot_3v0,ff_hot_3v6,ss_bcs,ff_wcs -j 2`` ran the dc, ac and enable benches on 2026-12-23, and the same command with ``p1db -j 3`` the p1db bench (``make crossings`` runs all four). The quiescent current and the gain come with 30 mismatch samples at each crossing, as their rows ask; the power-down row runs each crossing at -40, 27 and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Quiescent, nominal and worst of 30
+     - Power-down, worst
+     - Gain, nominal and worst of 30
+     - Enable time
+     - P1dB
+   * - ss_cold: ss, 3.0 V, -40 C, wcs, 9 uA
+     - 1.332 mA, 1.494 mA
+     - 0.027 uA (125 C)
+     - 13.54 dB, 12.76 dB
+     - not settled: the last period ends 0.216 dB from the held copy at 1 us
+     - not measured: the bias at the -4 dBm level still moves the output by 0.055 dB over its last ten periods, past the 0.05 dB check; read with a 0.2 dB check, +15.4 dBm
+   * - ff_hot_3v0: ff, 3.0 V, 125 C, bcs, 11 uA
+     - 1.672 mA, 1.810 mA
+     - 0.256 uA (125 C)
+     - 9.00 dB, 8.51 dB
+     - 329.3 ns
+     - +15.53 dBm, PAE 47.5 %
+   * - ff_hot_3v6: ff, 3.6 V, 125 C, bcs, 11 uA
+     - 1.707 mA, 1.849 mA
+     - 0.303 uA (125 C)
+     - 9.47 dB, 8.98 dB
+     - 361.3 ns
+     - +17.65 dBm, PAE 49.9 %
+   * - ss_bcs: ss, 3.0 V, 125 C, bcs, 9 uA
+     - 1.351 mA, 1.453 mA
+     - 0.027 uA (125 C)
+     - 6.47 dB, 5.95 dB
+     - not settled: 0.196 dB from the held copy at 1 us
+     - +14.48 dBm, PAE 36.9 %
+   * - ff_wcs: ff, 3.6 V, -40 C, wcs, 11 uA
+     - 1.720 mA, 1.947 mA
+     - 0.303 uA (125 C)
+     - 16.83 dB, 16.12 dB
+     - 154.1 ns
+     - +18.35 dBm, PAE 62.6 %
+
+The crossings find misses that the three corners do not:
+
+- The enable time misses at four of the five crossings, without mismatch: 329 and 361 ns at ff and 125 C, and not settled within the 1 us window at ss and -40 C or with bcs passives at ss and 125 C (the last period 0.22 and 0.20 dB from the held copy). The causes are those of the mismatch runs: the output gates are released while the stage 1 common mode still moves, and the one-sided output loop runs out of range. The enable time is met without mismatch at the three corners only, so the row's pass there says little about these conditions.
+- The gain with ss process, 125 C and bcs passives is 6.47 dB without mismatch and 5.95 dB at worst of 30 samples, 0.05 dB under the limit. The gain at ss_hot with wcs passives is 7.59 dB, so the passives alone move it by 1.1 dB; which of the rppd loads and the cmim couplings moves it most was not separated by a run.
+- The output P1dB clears its limit by more than 11 dB wherever it was measured, and the PAE its stretch row; at ss and -40 C the measurement refuses the sweep, because one level's bias has not settled within its 500 ns hold, so the figure there is not taken (``pegab:crossings``).
+- The quiescent current stays under the limit at every crossing (1.947 mA at worst of 30, ff with wcs passives), and so does the power-down current (0.303 uA at ff, 3.6 V and 125 C).
+
+None of these is mended yet. They are listed in ``signoff/pending`` as ``pegab:crossings`` with their figures, and the crossings stay in ``signoff/predriver_crossings.toml`` so that each change of the circuit can be run there again with ``make crossings``.
+
+Large signals
+-------------
+
+The p1db bench (``benches/predriver_p1db.sch``) drives the block from a 100 ohm differential source through the 100 pF DC blocks into the specification's load, 100 ohm with 1 pF a side, with the block's own common-mode loop and no centre tap. It steps the available source power in one transient: -40, -36 and -32 dBm for the small-signal gain, then coarser steps up to +20 dBm, each held until the output amplitude moves by less than 0.05 dB over its last ten periods (300 ns below -12 dBm and 500 ns from there up, where the bias moves with the drive). A second run from the DC point adds three levels 0.5 dB apart above the last level of the first run that is not compressed, and ``pegab.rf.measure p1db`` interpolates the 1 dB point between the two levels that bracket it. The bench also writes the ac analysis as a record of whole periods, which is the reference that the sweep's three lowest levels must meet within 0.1 dB. Pdc counts the VDD pin and IBIAS, whose current is taken as drawn from VDD. The bench prints the output common mode at every level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ``signoff sim signoff/predriver.toml p1db --schematic --corner CORNER`` on 2026-12-23
+     - ss_hot
+     - tt
+     - ff_cold
+   * - small-signal gain of the sweep (ac bench)
+     - 7.60 dB (7.59 dB)
+     - 12.10 dB (12.10 dB)
+     - 15.69 dB (15.69 dB)
+   * - largest gain, and the output power there
+     - 14.41 dB at +12.3 dBm
+     - 18.49 dB at +14.3 dBm
+     - 21.36 dB at +17.2 dBm
+   * - output P1dB (limit at least +3 dBm)
+     - +14.53 dBm
+     - +16.75 dBm
+     - +18.34 dBm
+   * - input P1dB
+     - +7.93 dBm
+     - +5.65 dBm
+     - +3.65 dBm
+   * - Pdc at P1dB
+     - 54.6 mW
+     - 78.2 mW
+     - 106.4 mW
+   * - drain efficiency at P1dB
+     - 52.0 %
+     - 60.6 %
+     - 64.2 %
+   * - PAE at P1dB (stretch, at least 20 %)
+     - 40.6 %
+     - 55.9 %
+     - 62.0 %
+   * - output common mode at the smallest level, and its lowest, with the output power there
+     - 1.55 V; 0.92 V at +1.0 dBm
+     - 1.71 V; 0.70 V at +3.0 dBm
+     - 1.88 V; 0.59 V at +1.0 dBm
+
+The stage expands by 5.7 to 6.8 dB before it compresses, more than the 3 to 5 dB the plan expected, because the output devices sit at 0.36 mA against a crest of about 6.3 mA. Measured from the small-signal gain, the 1 dB point then lies in saturation, where the output swings close to the rails, so the output P1dB clears the +3 dBm limit by 11.5 dB at ss_hot and the PAE clears the 20 % stretch row at every corner.
+
+The output common-mode loop leaves its range under drive (finding 19 of the design review). As the drive rises, the average current of the NMOS output devices grows faster than that of the PMOS devices, and the loop, whose correction device can only add pull-up current (0 to about 140 uA a side), runs out: the output common mode falls by about 1 V between -10 and +10 dBm of output at every corner, and comes back near saturation, where the PMOS devices take over. This leaves less swing on the low side, and it is one reason the two-tone products are high. Two changes were tried on copies of the block at tt and not kept:
+
+- PMOS output devices 20 % wider (96 fingers and a 6-finger replica, the same quiescent current), so that both devices have the same slope: the lowest output common mode rose from 0.70 to 0.98 V, still out of range, and near saturation it rose above the held value, 1.91 V against 1.71 V, where the loop cannot pull it down. The gain fell to 11.80 dB and IM3 did not move (-19.60 dBc).
+- A slow trim of the output PMOS line from the common-mode amplifier's other branch (a 4-finger PMOS copy of that branch fed into the line's replica node), which widens the range without quiescent current: the enable bench no longer settled within 1 us at tt, ss_hot or ff_cold (0.17 to 0.20 dB from the held copy at the end of the window), and the p1db bench's fifth level still drifted by 0.062 dB, so the trim's slow pole shows in every transient.
+
+The loop's range under drive stays open (``pegab:output_cm_drive``). The common-mode loop's phase margin at the largest level is not measured: the loop bench is an ac analysis about the DC point, and no bench measures the loop at a large-signal operating point yet (``pegab:cmfb_pm_drive``).
+
+Two tones
+~~~~~~~~~
+
+The twotone bench drives 95 and 105 MHz at equal levels and repeats the run, four times, correcting the drive along the slope of the last two runs, until each tone is within 0.5 dB of 0 dBm at the output; ``pegab.rf.measure twotone`` then reads the IM3 products on both sides and keeps the worse.
+
+``signoff run signoff/predriver.toml`` on 2026-12-23 (started 04:27 UTC) gives -18.86 dBc at ss_hot, -19.68 dBc at tt and -21.50 dBc at ff_cold, against the stretch row's -35 dBc; at tt the tones came to +0.23 and -0.23 dBm.
+
+The products come from the expansion. With two tones of 0 dBm each, the envelope peaks at +6 dBm, and at 0 dBm of single-tone output the gain has already risen by 2.3 dB at tt (p1db bench, level -8 dBm). For a cubic stage, the ratio of an IM3 product to its tone is close to the relative change of the voltage gain at the tone's amplitude; -35 dBc allows about 1.8 %, or 0.15 dB, where this stage moves by 30 %. Flattening the gain that far needs the output devices biased near class A, several mA each against 0.36 mA now, which the 2 mA quiescent limit rules out. Three attempts were made on copies of the block at tt, each measured with the same bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - IM3 at tt
+     - What it costs
+   * - PMOS output devices 20 % wider, the same quiescent current, so that both output devices have the same slope
+     - -19.60 dBc
+     - gain 11.80 dB against 12.10 dB; the output common mode still leaves the loop's range
+   * - a slow trim of the output PMOS line from the common-mode amplifier (section Large signals)
+     - -21.70 dBc
+     - the enable bench no longer settles within 1 us at tt, ss_hot or ff_cold
+   * - both output lines at 24 units instead of 16, 50 % more quiescent current in the output devices
+     - -21.65 dBc
+     - 1.886 mA at tt, so about 2.1 mA at ff_cold, over the 2 mA limit
+
+None is kept, because each misses a binding row or gains only 2 dB of the 15 dB needed. The row stays printed as unmet, with -21.70 dBc as the best figure of the attempts and -19.68 dBc as the design's (``pegab:im3_stretch``).
+
+Run times and the CI budget
+---------------------------
+
+``signoff run signoff/predriver.toml`` on 2026-12-23 took 28.9 minutes on 8 cores that it shared with five crossing runs of the p1db bench: 25.5 minutes for the specification table and 3.4 minutes for the two planted faults. The times of each bench's runs, read from the run folders of that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each, schematic
+   * - dc
+     - 3 corners, 3 temperatures each, and 30 samples at tt
+     - under 0.3 min
+   * - ac
+     - 3 corners and 30 samples at tt
+     - under 0.2 min
+   * - cmloop
+     - 3 corners
+     - 0.6 to 2.2 min
+   * - enable
+     - 3 corners
+     - 4.8 to 5.3 min (2.6 min alone)
+   * - p1db
+     - 3 corners
+     - 23.7 to 24.7 min
+   * - twotone
+     - 3 corners
+     - 10.3 to 11.7 min
+
+The p1db bench sets the time of the whole run, since the corners run side by side. The last clean-clone CI run before these benches took 12 minutes; with them it adds about 25 minutes on 8 cores.
+
+The extracted runs are not made yet, as the layout is not drawn. An extracted netlist carries every wire's resistance and capacitance; taking it to run two to four times slower than the schematic, an assumption that no run has checked for this block, the p1db bench would take 50 to 100 minutes a corner, over the budget. The plan for them, by count: the extracted p1db bench keeps the three small-signal levels and steps of 4 dB up to the schematic's compression level less 4 dB, with the second run's three fine levels, about 12 levels against 22; the extracted twotone bench starts from the drive that the schematic run found and makes two runs instead of four; the enable bench runs as it is. That puts the extracted runs near 40 minutes a corner for p1db, side by side, and leaves the 60-minute limit for CI only if the schematic rows are not run again beside them. This is an estimate from the assumed ratio, not a run; the first extracted run is to time each bench again.

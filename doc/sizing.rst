@@ -63,17 +63,17 @@ Results
      - 4 fingers, 20
      - 5 fingers, 16
    * - Bias line
-     - 17 units, 18.89 uA
-     - 17 units, 18.89 uA
+     - 16 units, 17.78 uA
+     - 16 units, 17.78 uA
    * - Quiescent current
-     - 0.3778 mA
-     - 0.3022 mA
+     - 0.3556 mA
+     - 0.2844 mA
    * - Bias on the curve
-     - 0.6943 V
-     - 0.7090 V
+     - 0.6899 V
+     - 0.7036 V
    * - Amplitude on the curve
-     - 0.4311 V
-     - 0.5410 V
+     - 0.4355 V
+     - 0.5464 V
    * - Pinch-off of the line
      - 0.7278 V
      - 0.7762 V
@@ -81,22 +81,22 @@ Results
      - 14.77 mA/V
      - 12.20 mA/V
    * - Vgg of the line
-     - 0.7533 V
-     - 0.8010 V
+     - 0.7518 V
+     - 0.7995 V
    * - Amplitude of the line
-     - 0.4009 V
-     - 0.4916 V
+     - 0.4024 V
+     - 0.4931 V
    * - Conduction angle of the line
-     - 187.31 degrees
-     - 185.78 degrees
+     - 186.86 degrees
+     - 185.42 degrees
 
-The correction PMOS, 20 x 4.25 um at L = 0.40 um, carries a nominal 0.0756 mA, also from ``make sizes``.
+The correction PMOS, 20 x 4.25 um at L = 0.40 um, carries a nominal 0.0711 mA, also from ``make sizes``.
 
 Where the line departs from the kit
 -----------------------------------
 
-The line is a least-squares fit of Ids against Vgs over most of the swing, but the chosen quiescent currents sit low in the curve's bend, where the real device conducts well before the line's pinch-off. The NMOS carries its 0.378 mA at 0.694 V on the curve, below the line's 0.728 V pinch-off. The line's Vgg and its crest current therefore differ from ngspice, and the sizing tests hold both against a second ngspice run of the whole devices. ``.venv/bin/python -m pytest -q -s tests/test_sizing.py`` prints the figures below and in the next paragraph.
+The line is a least-squares fit of Ids against Vgs over most of the swing, but the chosen quiescent currents sit low in the curve's bend, where the real device conducts well before the line's pinch-off. The NMOS carries its 0.356 mA at 0.690 V on the curve, below the line's 0.728 V pinch-off. The line's Vgg and its crest current therefore differ from ngspice, and the sizing tests hold both against a second ngspice run of the whole devices. ``.venv/bin/python -m pytest -q -s tests/test_sizing.py`` prints the figures below and in the next paragraph.
 
-The listed miss ``sizing-linear-vgg`` measures the drain current at the line's Vgg against the mirrored quiescent current. There ngspice gives 0.7499 mA for the NMOS (+98.5 %) and 0.7238 mA for the PMOS (+139.5 %), about twice what the line predicts. The listed miss ``sizing-crest`` measures the drain current at the line's Vgg plus its amplitude against the 6.3 mA peak. The PMOS carries 7.1267 mA there (+13.1 %), past the test's tolerance. The NMOS carries 6.9164 mA (+9.8 %), just inside it, so its crest test passes and only the PMOS crest is an expected failure. Both misses are strict expected failures of ``tests/test_sizing.py`` and rows of ``signoff/pending``.
+The listed miss ``sizing-linear-vgg`` measures the drain current at the line's Vgg against the mirrored quiescent current. There ngspice gives 0.7386 mA for the NMOS (+107.7 %) and 0.7151 mA for the PMOS (+151.5 %), two to two and a half times what the line predicts. The listed miss ``sizing-crest`` measures the drain current at the line's Vgg plus its amplitude against the 6.3 mA peak. The PMOS carries 7.1267 mA there (+13.1 %), past the test's tolerance. The NMOS carries 6.9164 mA (+9.8 %), just inside it, so its crest test passes and only the PMOS crest is an expected failure. Both misses are strict expected failures of ``tests/test_sizing.py`` and rows of ``signoff/pending``.
 
-In the circuit the replica sets the bias, so use the curve's figures. At ``curve_vgg_v`` ngspice carries 0.3775 mA (NMOS) and 0.3023 mA (PMOS), and at ``curve_vgg_v`` plus ``curve_gate_amplitude_v`` it carries 6.3003 mA and 6.2999 mA. Budget stage 1 for the curve's amplitudes, which are 0.03 V (NMOS) and 0.05 V (PMOS) larger than the line's. The line's conduction angle is a figure of the textbook model only.
+In the circuit the replica sets the bias, so use the curve's figures. At ``curve_vgg_v`` ngspice carries 0.3557 mA (NMOS) and 0.2843 mA (PMOS), and at ``curve_vgg_v`` plus ``curve_gate_amplitude_v`` it carries 6.3003 mA and 6.2999 mA. Budget stage 1 for the curve's amplitudes, which are 0.03 V (NMOS) and 0.05 V (PMOS) larger than the line's. The line's conduction angle is a figure of the textbook model only.

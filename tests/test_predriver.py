@@ -204,3 +204,79 @@ def test_hand_margin_of_the_ideal_loop():
     # two poles far apart: the crossing is near A * p1 and the margin near 90 degrees minus the second pole's lag
     assert crossing == pytest.approx(LOOP_GAIN * POLES_HZ[0], rel=0.05)
     assert margin == pytest.approx(90 - math.degrees(math.atan(crossing / POLES_HZ[1])), abs=1.0)
+
+
+# large-signal benches
+
+BENCH_DECKS = ROOT / "build" / "benches"
+
+
+def test_drive_amplitude_by_hand():
+    # -40 dBm available from 100 ohm: a = sqrt(2 * 100 * 1e-7) / 2 = 2.23607 mV a side
+    assert benches.amplitude(-40.0) == pytest.approx(2.23607e-3, rel=1e-5)
+    # +20 dBm: a = sqrt(2 * 100 * 0.1) / 2 = 2.23607 V
+    assert benches.amplitude(20.0) == pytest.approx(2.23607, rel=1e-5)
+
+
+def test_staircase_holds_each_value_and_steps_at_zero_crossings():
+    points, ends = benches.staircase([1.0, 2.0, 3.0], [600e-9, 300e-9, 500e-9])
+    assert ends == pytest.approx([600e-9, 900e-9, 1400e-9])
+    assert points == [(0.0, 1.0), (600e-9, 1.0), (600.1e-9, 2.0), (900e-9, 2.0), (900.1e-9, 3.0), (1400e-9, 3.0)]
+    period = 1 / benches.TONE_HZ
+    _, ends = benches.staircase([1.0] * len(benches.SWEEP_LEVELS_DBM), benches.sweep_holds())
+    for end in ends:
+        assert end / period == pytest.approx(round(end / period), abs=1e-6)
+
+
+def test_sweep_levels_rise_and_reach_past_compression():
+    levels = benches.SWEEP_LEVELS_DBM
+    assert all(later > earlier for earlier, later in zip(levels, levels[1:]))
+    # three small-signal levels far below compression, and the top 2 dB steps refined by three 0.5 dB levels
+    assert levels[:3] == (-40.0, -36.0, -32.0)
+    assert max(later - earlier for earlier, later in zip(levels[6:], levels[7:])) == 2.0
+    assert benches.FINE_STEPS_DB == (0.5, 1.0, 1.5)
+    assert levels[-1] >= 20.0
+
+
+def test_p1db_deck_cuts_each_level_inside_its_hold():
+    text = benches.p1db_bench()
+    cuts = [tuple(int(value) for value in pair) for pair in re.findall(r"let time = \\?\{\$sweep\\?\}\.time\[(\d+),(\d+)\]", text)]
+    _, ends = benches.staircase([1.0] * len(benches.SWEEP_LEVELS_DBM), benches.sweep_holds())
+    starts = [0.0] + ends[:-1]
+    assert len(cuts) == len(ends)
+    for (first, last), start, end in zip(cuts, starts, ends):
+        assert last == round(end / benches.STEP_S)
+        assert (last - first) * benches.STEP_S == pytest.approx(10 / benches.TONE_HZ)
+        assert first * benches.STEP_S > start + 100e-9
+
+
+def test_p1db_deck_lists_the_fine_levels_after_their_base():
+    text = benches.p1db_bench()
+    # above = N (the first compressed level of the first run) puts the three fine levels after level N - 1
+    block = re.search(r"echo level05\.dat -16 >> levels\.txt\nif \$above = 6\n(.*?)\nend", text, re.S)
+    assert block, "no fine levels after level 5"
+    assert block.group(1).split("\n") == ["echo fine1.dat -15.5 >> levels.txt", "echo fine2.dat -15 >> levels.txt",
+                                          "echo fine3.dat -14.5 >> levels.txt"]
+
+
+def test_twotone_window_holds_whole_periods_of_both_tones():
+    text = benches.twotone_bench()
+    first, last = (int(value) for value in re.search(r"vout\[(\d+),(\d+)\]", text).groups())
+    span = (last - first + 1) * benches.STEP_S
+    for tone in benches.TWO_TONES_HZ:
+        assert span * tone == pytest.approx(round(span * tone), abs=1e-6)
+    assert (last + 1) * benches.STEP_S == pytest.approx(benches.TWO_TONE_STOP_S)
+
+
+@pytest.mark.parametrize("name", ["predriver_p1db", "predriver_twotone"])
+def test_netlisted_control_block_keeps_its_braces(name):
+    deck = BENCH_DECKS / f"{name}.spice"
+    if not deck.is_file():
+        pytest.fail(f"{deck} is missing; run make netlists")
+    text = deck.read_text()
+    assert "blabla" not in text
+    control = re.search(r"(?ms)^\.control$.*?^\.endc$", text)
+    assert control, "no control block"
+    assert "\\{" not in control.group(0) and "\\}" not in control.group(0)
+    if name == "predriver_p1db":
+        assert "{$sweep}.vout[" in control.group(0)

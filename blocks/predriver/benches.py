@@ -23,6 +23,31 @@ STEP_S = 0.05e-9
 # differential output peak at +3 dBm into 100 ohm
 P1DB_OUTPUT_V = 0.632
 
+# power sweep: levels of the available source power in dBm, held in turn, a whole number of
+# periods each; the first is held longer, as the tone starts from the DC point there. A second run
+# adds three levels 0.5 dB apart above the last level of the first run that is not compressed.
+SWEEP_LEVELS_DBM = (-40.0, -36.0, -32.0, -24.0, -16.0, -12.0, -10.0, -8.0) + tuple(-6.0 + 2.0 * index for index in range(14))
+# each level is held until the output amplitude moves by less than 0.05 dB over the last ten
+# periods; the bias moves most with the drive from -12 dBm up, where the stage expands
+SWEEP_FIRST_S = 600e-9
+SWEEP_HOLD_S = 300e-9
+SWEEP_HOLD_HIGH_S = 500e-9
+SWEEP_HIGH_DBM = -12.0
+FINE_STEPS_DB = (0.5, 1.0, 1.5)
+FINE_FIRST_S = 1e-6
+FINE_HOLD_S = 500e-9
+SWEEP_EDGE_S = 0.1e-9
+SMALL_SIGNAL_LEVELS = 3
+COMPRESSION_DB = 1.0
+SOURCE_OHMS = 100.0
+
+# two tones, 0 dBm each at the output; the run is repeated with the drive corrected from the output
+TWO_TONES_HZ = (95e6, 105e6)
+TWO_TONE_STOP_S = 1.2e-6
+TWO_TONE_WINDOW_S = 400e-9
+TWO_TONE_RUNS = 4
+TONE_OUTPUT_V = (2 * 100 * 1e-3) ** 0.5
+
 
 def symbol_pins(symbol):
     """Pin centres of a generated symbol, by pin name"""
@@ -62,6 +87,15 @@ class Sheet:
         for (dx, dy), net in zip(TWO_PIN, (plus, minus)):
             self.label(x + dx, y + dy, net)
 
+    def behavioural(self, name, plus, minus, function):
+        """A B-source of the bench (a source, never part of the block)"""
+        x, y = -400 + 120 * (self.column % 12), 300 + 200 * (self.column // 12)
+        self.column += 1
+        function = function.replace('"', '\\"')
+        self.lines.append(f"C {{bsource.sym}} {x} {y} 0 0 {{name={name} VAR=V FUNC=\"{function}\" m=1}}")
+        for (dx, dy), net in zip(TWO_PIN, (plus, minus)):
+            self.label(x + dx, y + dy, net)
+
     def block(self, symbol, name, x, y, nets):
         pins = symbol_pins(symbol)
         if set(pins) != set(nets):
@@ -72,7 +106,7 @@ class Sheet:
             self.label(x + dx, y + dy, net)
 
     def control(self, lines):
-        value = "\n".join(lines).replace('"', '\\"')
+        value = "\n".join(lines).replace('"', '\\"').replace("{", "\\{").replace("}", "\\}")
         self.lines.append(f"C {{code_shown.sym}} -400 -300 0 0 {{name=CONTROL only_toplevel=false value=\"{value}\"}}")
 
     def text(self):
@@ -97,6 +131,178 @@ def harness(sheet, tag, enable, ibias, source_p, source_n):
 
 def supply(sheet):
     sheet.two_pin("vsource.sym", "VDD", "vdd", "0", "{vdd}")
+
+
+def sensed_harness(sheet, sources):
+    """The harness with 0 V sources that read the VDD pin and IBIAS, each source side made of a
+    0 V source (its AC value for the ac run) in series with the given drive"""
+    sheet.two_pin("vsource.sym", "VSS", "vss", "0", "0")
+    sheet.two_pin("vsource.sym", "VDDP", "vdd", "vddp", "0")
+    sheet.two_pin("isource.sym", "IB", "vdd", "ibx", "{ibias}")
+    sheet.two_pin("vsource.sym", "VIB", "ibx", "ib", "0")
+    sheet.two_pin("vsource.sym", "VEN", "en", "0", "{vdd}")
+    for side, ac in (("P", "dc 0 ac 0.5"), ("N", "dc 0 ac 0.5 180")):
+        low = side.lower()
+        sources(side, f"x{low}")
+        sheet.two_pin("vsource.sym", f"VS{side}", f"s{low}", f"x{low}", ac)
+        sheet.two_pin("res.sym", f"RS{side}", f"s{low}", f"b{low}", f"{SOURCE_OHMS / 2:g}")
+        sheet.two_pin("capa.sym", f"CB{side}", f"b{low}", f"in{low}", "100p")
+        sheet.two_pin("capa.sym", f"CL{side}", f"out{low}", "0", "1p")
+    sheet.two_pin("res.sym", "RL", "outp", "outn", "100")
+    return {"VDD": "vddp", "VSS": "vss", "IBIAS": "ib", "INP": "inp", "INN": "inn", "OUTP": "outp",
+            "OUTN": "outn", "EN": "en"}
+
+
+SAVED = "save v(inp) v(inn) v(outp) v(outn) v(vdd) i(vddp) i(vib) i(vsp)"
+
+
+def record_vectors():
+    """The vectors that pegab.rf.measure reads, IBIAS drawn from VDD so that its power is VDD times IBIAS"""
+    return ["let vin = v(inp) - v(inn)", "let iin = -i(vsp)", "let vout = v(outp) - v(outn)",
+            "let vdd = v(vdd)", "let idd = i(vddp)", "let vbias = v(vdd)", "let ibias = i(vib)",
+            "let vcm = (v(outp) + v(outn)) / 2"]
+
+
+def ac_record(name, periods=10):
+    """A record of whole periods built from the ac run's phasors, the small-signal reference of p1db"""
+    return [
+        "ac lin 1 100meg 100meg",
+        "set acplot = $curplot",
+        "let pin_ac = v(inp) - v(inn)",
+        "let iin_ac = -i(vsp)",
+        "let pout_ac = v(outp) - v(outn)",
+        "setplot new",
+        f"compose time start=0 stop={periods / TONE_HZ:g} step={STEP_S:g}",
+        "setscale time",
+        f"let w = 2 * pi * {TONE_HZ:g}",
+        "let vin = real({$acplot}.pin_ac) * cos(w * time) - imag({$acplot}.pin_ac) * sin(w * time)",
+        "let iin = real({$acplot}.iin_ac) * cos(w * time) - imag({$acplot}.iin_ac) * sin(w * time)",
+        "let vout = real({$acplot}.pout_ac) * cos(w * time) - imag({$acplot}.pout_ac) * sin(w * time)",
+        f"wrdata {name} vin iin vout",
+    ]
+
+
+def amplitude(level_dbm):
+    """Per-side drive of a 100 ohm differential source of this available power: (2a)^2 / (8 R) = P"""
+    return (2 * SOURCE_OHMS * 1e-3 * 10 ** (level_dbm / 10)) ** 0.5 / 2
+
+
+def staircase(values, holds):
+    """Breakpoints of a source held at each value in turn for its hold, and the end time of each
+    hold; each step falls at a zero crossing of the tone"""
+    points, ends, start = [], [], 0.0
+    for index, (value, hold) in enumerate(zip(values, holds)):
+        points.append((start + (SWEEP_EDGE_S if index else 0.0), value))
+        start += hold
+        points.append((start, value))
+        ends.append(start)
+    return points, ends
+
+
+def sweep_holds():
+    return [SWEEP_FIRST_S if index == 0 else SWEEP_HOLD_HIGH_S if level >= SWEEP_HIGH_DBM else SWEEP_HOLD_S
+            for index, level in enumerate(SWEEP_LEVELS_DBM)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def window_lines(plot, prefix, first, last):
+    """Port, load and supply figures of one window of whole periods [first, last) of the linearized plot"""
+    w = f"2 * pi * {TONE_HZ:g}"
+    lines = []
+    for vector in ("vin", "iin", "vout"):
+        part = f"{{${plot}}}.{vector}[{first},{last - 1}]"
+        phase = f"{w} * {{${plot}}}.time[{first},{last - 1}]"
+        lines += [f"let c_{vector} = 2 * mean({part} * cos({phase}))",
+                  f"let s_{vector} = 2 * mean({part} * sin({phase}))"]
+    lines += [f"let pin_{prefix} = 0.5 * (c_vin * c_iin + s_vin * s_iin)",
+              f"let pout_{prefix} = (c_vout^2 + s_vout^2) / 200",
+              f"let gain_{prefix} = 10 * log10(pout_{prefix} / pin_{prefix})"]
+    return lines
+
+
+def cut_lines(plot, name, first, last):
+    """Write the window [first, last] of the linearized plot as a record"""
+    return ["setplot new",
+            *[f"let {vector} = {{${plot}}}.{vector}[{first},{last}]" for vector in
+              ("time", "vin", "iin", "vout", "vdd", "idd", "vbias", "ibias")],
+            "setscale time",
+            f"wrdata {name} vin iin vout vdd idd vbias ibias",
+            f"setplot ${plot}"]
+
+
+def p1db_bench():
+    """Power sweep at 100 MHz, the drive stepped level by level in one transient, then three levels
+    0.5 dB apart where the first run compressed"""
+    sheet = Sheet("Pre-driver p1db: output power, supply power and output common mode against drive at 100 MHz")
+    supply(sheet)
+    coarse, ends = staircase([amplitude(level) for level in SWEEP_LEVELS_DBM], sweep_holds())
+    fine, fine_ends = staircase([10 ** (step / 20) for step in FINE_STEPS_DB],
+                                [FINE_FIRST_S] + [FINE_HOLD_S] * (len(FINE_STEPS_DB) - 1))
+    sheet.two_pin("vsource.sym", "VAMP", "amp", "0", pwl(coarse))
+    sheet.two_pin("vsource.sym", "VFINE", "fine", "0", pwl(fine))
+    sheet.two_pin("vsource.sym", "VSEL", "sel", "0", "dc 0")
+    sheet.two_pin("vsource.sym", "VBASE", "base", "0", "dc 0")
+
+    def sources(side, node):
+        sign = "" if side == "P" else "-"
+        drive = "(v(amp) * (1 - v(sel)) + v(base) * v(fine) * v(sel))"
+        sheet.behavioural(f"BS{side}", node, "0", f"{sign}{drive} * sin(2 * pi * {TONE_HZ:g} * time)")
+
+    nets = sensed_harness(sheet, sources)
+    sheet.block("blocks/predriver/predriver.sym", "DUT", 0, 0, nets)
+    window = round(10 / TONE_HZ / STEP_S)
+    vectors = "vin iin vout vdd idd vbias ibias vcm"
+    # keep only what the records need, or each run holds every node over the whole sweep (GB)
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", SAVED] + ac_record("ac.dat")
+
+    # the first run: every level, each written out, with its gain and output common mode
+    lines += [f"tran {STEP_S:g} {ends[-1]:g} 0 {STEP_S:g}"] + record_vectors()
+    lines += [f"linearize {vectors}", "set sweep = $curplot"]
+    for index, end in enumerate(ends, start=1):
+        last = round(end / STEP_S)
+        lines += window_lines("sweep", f"{index:02d}", last - window, last)
+        lines += [f"let out_cm_{index:02d}_v = mean(vcm[{last - window},{last}])",
+                  f"print out_cm_{index:02d}_v"]
+        lines += cut_lines("sweep", f"level{index:02d}.dat", last - window, last)
+
+    # the first compressed level, searched from the top so that the lowest one is kept; its
+    # predecessor sets the base drive of the second run
+    small = " + ".join(f"gain_{index:02d}" for index in range(1, SMALL_SIGNAL_LEVELS + 1))
+    lines += [f"let small = ({small}) / {SMALL_SIGNAL_LEVELS}", "let above = 0", "let base = 0"]
+    for index in range(len(ends), SMALL_SIGNAL_LEVELS + 1, -1):
+        lines += [f"if gain_{index:02d} < small - {COMPRESSION_DB:g}",
+                  f"let above = {index}",
+                  f"let base = {amplitude(SWEEP_LEVELS_DBM[index - 2]):.6g}",
+                  "end"]
+    lines += ["set above = \"$&above\"", "set base = \"$&base\"",
+              "echo first compressed level of the first run: $above"]
+
+    # the second run, from the DC point, at three levels above the base
+    lines += ["if above > 0",
+              "alter vsel dc = 1",
+              "alter vbase dc = $base",
+              f"tran {STEP_S:g} {fine_ends[-1]:g} 0 {STEP_S:g}"] + record_vectors()
+    lines += [f"linearize {vectors}", "set fine = $curplot"]
+    for index, end in enumerate(fine_ends, start=1):
+        last = round(end / STEP_S)
+        lines += [f"let out_cm_fine{index}_v = mean(vcm[{last - window},{last}])",
+                  f"print out_cm_fine{index}_v"]
+        lines += cut_lines("fine", f"fine{index}.dat", last - window, last)
+    lines.append("end")
+
+    # the level file, in rising order, the fine levels after their base
+    lines.append("echo # level files of the power sweep, written by the bench > levels.txt")
+    for index, level in enumerate(SWEEP_LEVELS_DBM, start=1):
+        lines.append(f"echo level{index:02d}.dat {level:g} >> levels.txt")
+        lines.append(f"if $above = {index + 1}")
+        lines += [f"echo fine{step}.dat {level + db:g} >> levels.txt" for step, db in enumerate(FINE_STEPS_DB, start=1)]
+        lines.append("end")
+    lines.append(".endc")
+    sheet.control(lines)
+    return sheet.text()
 
 
 def dc_bench():
@@ -252,8 +458,75 @@ def parts_bench():
     return sheet.text()
 
 
+def tone_level(name, frequency, first, last):
+    """Level in dBm into the 100 ohm load of one tone over a window of whole periods"""
+    w = f"2 * pi * {frequency:g}"
+    return [f"let c_{name} = 2 * mean(vout[{first},{last}] * cos({w} * time[{first},{last}]))",
+            f"let s_{name} = 2 * mean(vout[{first},{last}] * sin({w} * time[{first},{last}]))",
+            f"let {name} = 10 * log10((c_{name}^2 + s_{name}^2) / 200 / 1e-3)"]
+
+
+def twotone_bench():
+    """Two tones, each set to 0 dBm at the output by repeating the run with the drive corrected"""
+    sheet = Sheet("Pre-driver twotone: IM3 with 95 and 105 MHz tones at 0 dBm each at the output")
+    supply(sheet)
+    low, high = TWO_TONES_HZ
+    sheet.two_pin("vsource.sym", "VTA", "ta", "0", "dc 0")
+
+    def sources(side, node):
+        sign = "" if side == "P" else "-"
+        sheet.behavioural(f"BS{side}", node, "0",
+                          f"{sign}v(ta) * (sin(2 * pi * {low:g} * time) + sin(2 * pi * {high:g} * time))")
+
+    nets = sensed_harness(sheet, sources)
+    sheet.block("blocks/predriver/predriver.sym", "DUT", 0, 0, nets)
+    last = round(TWO_TONE_STOP_S / STEP_S) - 1
+    first = last + 1 - round(TWO_TONE_WINDOW_S / STEP_S)
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "save v(outp) v(outn)",
+             # first drive from the small-signal gain: each tone's differential output peak over twice the per-side drive
+             "ac lin 1 100meg 100meg",
+             f"let a = {TONE_OUTPUT_V:g} / (2 * mag(v(outp) - v(outn)))",
+             # the state is kept in variables, because each run makes a plot of its own; the drive
+             # is corrected in dB along the slope of the last two runs (the stage expands, so the
+             # output moves faster than the drive), 1 for the first correction, kept within 0.5 to 4
+             "set drive = \"$&a\"",
+             "let x = 8.685889638 * ln(a)",
+             "set xprev = \"$&x\"",
+             "set yprev = 0",
+             f"repeat {TWO_TONE_RUNS}",
+             "alter vta dc = $drive",
+             f"tran {STEP_S:g} {TWO_TONE_STOP_S:g} 0 {STEP_S:g}",
+             "let vout = v(outp) - v(outn)",
+             "linearize vout"]
+    lines += tone_level("low_dbm", low, first, last) + tone_level("high_dbm", high, first, last)
+    lines += ["echo drive $drive V a side gives $&low_dbm and $&high_dbm dBm",
+              "let y = (low_dbm + high_dbm) / 2",
+              "let x = 8.685889638 * ln($drive)",
+              "let slope = 1",
+              "let dx = x - $xprev",
+              "if abs(dx) > 0.01",
+              "let slope = (y - $yprev) / dx",
+              "end",
+              "if slope < 0.5",
+              "let slope = 0.5",
+              "end",
+              "if slope > 4",
+              "let slope = 4",
+              "end",
+              "set xprev = \"$&x\"",
+              "set yprev = \"$&y\"",
+              "let a = exp((x - y / slope) / 8.685889638)",
+              "set drive = \"$&a\"",
+              "end",
+              "wrdata twotone.dat vout",
+              ".endc"]
+    sheet.control(lines)
+    return sheet.text()
+
+
 BENCHES = {"predriver_dc": dc_bench, "predriver_ac": ac_bench, "predriver_enable": enable_bench,
-           "predriver_cmloop": loop_bench, "predriver_parts": parts_bench}
+           "predriver_cmloop": loop_bench, "predriver_parts": parts_bench, "predriver_p1db": p1db_bench,
+           "predriver_twotone": twotone_bench}
 
 
 def main(argv=None):

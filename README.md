@@ -2,7 +2,7 @@
 
 Pegab draws analog layout primitives for the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). Every transistor and tap is a PCell of the kit's SG13_dev library, placed through `klayout -zz -r`. Pegab draws the finger pattern, the dummies, the gate and source straps, the Metal2 pins and the guard ring around them, and writes the xschem wrapper schematic that matches each layout. The primitives are current mirrors, differential pairs, interdigitated and common-centroid arrays, and substrate and n-well rings. Their datasheet is `doc/primitives.rst`.
 
-The first block built on the library is a differential class-AB pre-driver (`blocks/predriver/`), which drives 100 ohm at 100 MHz from 3.3 V with an enable pin. Its schematic is written from a Python description with the kit's symbols, and its study is `doc/predriver_study.rst`.
+The first block built on the library is a differential class-AB pre-driver (`blocks/predriver/`), which drives 100 ohm at 100 MHz from 3.3 V with an enable pin. Its schematic is written from a Python description with the kit's symbols. Its datasheet is `doc/predriver.rst` and its study is `doc/predriver_study.rst`.
 
 ## Commands
 
@@ -27,6 +27,8 @@ The parts of the build can be run alone:
 | `make sizes` | `blocks/predriver/sizes.toml`, the output-stage sizes from `blocks/predriver/targets.toml` and an ngspice sweep (see `doc/sizing.rst`) |
 | `make schematics` | the pre-driver's xschem schematics and symbols in `blocks/predriver/` and its testbenches `benches/predriver_*.sch`, written from `blocks/predriver/predriver.py` and `blocks/predriver/benches.py` (committed) |
 | `make pictures` | the layout pictures in `doc/`, rendered by KLayout |
+| `make plots` | the datasheet's plots `doc/predriver_*.png`, drawn with matplotlib from the records of the last `signoff run signoff/predriver.toml` (committed) |
+| `make crossings` | the pre-driver's dc, ac, enable and p1db benches at the crossings of the specification's ranges (`signoff/predriver_crossings.toml`), in `build/crossings` |
 
 ## Using the library
 
@@ -87,7 +89,7 @@ Sizes are listed once, in `cells/sizes.toml`. Wrappers, parametric array schemat
 | --- | --- |
 | `pegab/` | the library (`kit`, `limits`, `device`, `route`, `guard`, `pattern`, `primitives`, `rules`, `klvs`) and the build scripts (`build_layouts`, `wrappers`, `benches`, `configs`) |
 | `pegab/rf/` | the drain-current relations of the amplifier classes, and the RF measurements that the pre-driver's benches run as post scripts (`python -m pegab.rf.measure KIND`, see `doc/measurement.rst`) |
-| `blocks/predriver/` | the pre-driver's description (`predriver.py`), its generated schematics and symbols, the bench generator, the enable study script, and the sizing script with its targets and the sizes it writes |
+| `blocks/predriver/` | the pre-driver's description (`predriver.py`), its generated schematics and symbols, the bench generator, the enable study script, the datasheet's plot script, and the sizing script with its targets and the sizes it writes |
 | `cells/` | the size table, the parametric mirror schematics and symbols, the generated array and pair schematics (`generated/`) and the generated wrappers |
 | `benches/` | xschem testbenches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
