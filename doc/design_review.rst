@@ -126,7 +126,7 @@ This table carries every fault found by the reviews of the plan, with the case t
      - The feasibility load held its centre at VDD/2 and supplied the difference of the output devices' average currents, about 5.4 mA a side near P1dB at ss_hot. With the specification's load and a loop with 20 um correction devices, P1dB at ss_hot fell from +12.2 to +9.7 dBm and the output common mode fell to 0.9 V.
      - medium
      - Not mended. The p1db bench runs with the specification's load and the real loop and prints the output common mode at each level. Wider PMOS output devices and a slow trim of the PMOS line were tried on copies and not kept (the schematic study, section Large signals).
-     - ``signoff sim signoff/predriver.toml p1db --schematic --corner CORNER`` on 2026-12-23: P1dB +14.53, +16.75 and +18.34 dBm at ss_hot, tt and ff_cold, but the output common mode falls to 0.92, 0.70 and 0.59 V under drive, out of the loop's range (``pegab:output_cm_drive``). The loop's phase margin at the largest level is not measured (``pegab:cmfb_pm_drive``).
+     - ``signoff run signoff/predriver.toml`` on 2026-12-23: P1dB +14.53, +16.75 and +18.34 dBm at ss_hot, tt and ff_cold, but the output common mode falls to 0.91, 0.67 and 0.56 V under drive, out of the loop's range (``pegab:output_cm_drive``). The loop's phase margin at the largest level is not measured (``pegab:cmfb_pm_drive``).
    * - R3.1
      - Enable with mismatch: ss_hot seed 12 takes 293 ns and ff_cold seed 23 takes 302 ns against a copy held high with the same seed, because the output common-mode loop leaves its range after the precharge ends (output common mode near 50 mV at ff_cold seed 23, its correction gate at its limit, the amplitude 4.7 dB low).
      - high

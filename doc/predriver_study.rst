@@ -195,11 +195,11 @@ The enable time splits into the windows of the one-shot and the charge each wind
      - about 12 ns after the references
      - 163 to 173 ns, because the lines follow VREF, which settles with the 400 kohm divider
    * - stage 1 outputs, precharged to VDD/2 from VDD (about 44 pF over 1.5 V from the 600 ohm divider, about 2.5 mA)
-     - 26 ns
-     - within the PX window, which ends at 129 ns
+     - 26 ns, inside the PX window, which ends at 129 ns
+     - not within 5 mV at 500 ns: XP and XN are 5.9 mV from the copy held enabled
    * - the stage 1 common-mode loop after PX (X node time constant over the loop gain)
-     - about 34 ns
-     - within the PK window, which ends at 155 ns
+     - about 34 ns, inside the PK window, which ends at 155 ns
+     - the same row; the loop's DC gain is 8 to 9 dB, so it removes about 70 % of a common-mode error (case R3.3 of the design review)
    * - the output gates, slewed by their precharge drivers into about 22 pF (both sides' gates and 10 pF couplings), 0.72 V for G2N and 0.66 V for G2P; the drivers' tails mirror the pulse bias, about 0.14 mA in each 15 kohm-fed diode, by 6 (NMOS gates) and 3 (PMOS gates)
      - 19 ns (NMOS) and 35 ns (PMOS)
      - not within 5 mV at 500 ns: G2N and G2P are 19 and 21 mV from the copy held enabled
@@ -319,7 +319,7 @@ The specification's corners put the process and the temperature at opposite ends
 
 The crossings find misses that the three corners do not:
 
-- The enable time misses at four of the five crossings, without mismatch: 329 and 361 ns at ff and 125 C, and not settled within the 1 us window at ss and -40 C or with bcs passives at ss and 125 C (the last period 0.22 and 0.20 dB from the held copy). The causes are those of the mismatch runs: the output gates are released while the stage 1 common mode still moves, and the one-sided output loop runs out of range. The enable time is met without mismatch at the three corners only, so the row's pass there says little about these conditions.
+- The enable time misses at four of the five crossings, without mismatch: 329 and 361 ns at ff and 125 C, and not settled within the 1 us window at ss and -40 C or with bcs passives at ss and 125 C (the last period 0.22 and 0.20 dB from the held copy). These runs were not probed; the causes found in the mismatch runs, the output gates released while the stage 1 common mode still moves and the one-sided output loop out of range, are the likely ones. The enable time is met without mismatch at the three corners only, so the row's pass there says little about these conditions.
 - The gain with ss process, 125 C and bcs passives is 6.47 dB without mismatch and 5.95 dB at worst of 30 samples, 0.05 dB under the limit. The gain at ss_hot with wcs passives is 7.59 dB, so the passives alone move it by 1.1 dB; which of the rppd loads and the cmim couplings moves it most was not separated by a run.
 - The output P1dB clears its limit by more than 11 dB wherever it was measured, and the PAE its stretch row; at ss and -40 C the measurement refuses the sweep, because one level's bias has not settled within its 500 ns hold, so the figure there is not taken (``pegab:crossings``).
 - The quiescent current stays under the limit at every crossing (1.947 mA at worst of 30, ff with wcs passives), and so does the power-down current (0.303 uA at ff, 3.6 V and 125 C).
@@ -334,7 +334,7 @@ The p1db bench (``benches/predriver_p1db.sch``) drives the block from a 100 ohm 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, ``signoff sim signoff/predriver.toml p1db --schematic --corner CORNER`` on 2026-12-23
+   * - Figure, ``signoff run signoff/predriver.toml`` on 2026-12-23, started 04:27 UTC
      - ss_hot
      - tt
      - ff_cold
@@ -367,15 +367,15 @@ The p1db bench (``benches/predriver_p1db.sch``) drives the block from a 100 ohm 
      - 55.9 %
      - 62.0 %
    * - output common mode at the smallest level, and its lowest, with the output power there
-     - 1.55 V; 0.92 V at +1.0 dBm
-     - 1.71 V; 0.70 V at +3.0 dBm
-     - 1.88 V; 0.59 V at +1.0 dBm
+     - 1.55 V; 0.91 V at +1.0 dBm
+     - 1.71 V; 0.67 V at +0.2 dBm
+     - 1.88 V; 0.56 V at +1.0 dBm
 
 The stage expands by 5.7 to 6.8 dB before it compresses, more than the 3 to 5 dB the plan expected, because the output devices sit at 0.36 mA against a crest of about 6.3 mA. Measured from the small-signal gain, the 1 dB point then lies in saturation, where the output swings close to the rails, so the output P1dB clears the +3 dBm limit by 11.5 dB at ss_hot and the PAE clears the 20 % stretch row at every corner.
 
-The output common-mode loop leaves its range under drive (finding 19 of the design review). As the drive rises, the average current of the NMOS output devices grows faster than that of the PMOS devices, and the loop, whose correction device can only add pull-up current (0 to about 140 uA a side), runs out: the output common mode falls by about 1 V between -10 and +10 dBm of output at every corner, and comes back near saturation, where the PMOS devices take over. This leaves less swing on the low side, and it is one reason the two-tone products are high. Two changes were tried on copies of the block at tt and not kept:
+The output common-mode loop leaves its range under drive (finding 19 of the design review). As the drive rises, the average current of the NMOS output devices grows faster than that of the PMOS devices, and the loop, whose correction device can only add pull-up current (0 to about 140 uA a side), runs out: the output common mode falls by 0.6 to 1.3 V between -10 and +10 dBm of output, and comes back near saturation, where the PMOS devices take over. This leaves less swing on the low side. It does not set the two-tone products: raising the lowest output common mode by 0.3 V (the first change below) left IM3 where it was. Two changes were tried on copies of the block at tt and not kept:
 
-- PMOS output devices 20 % wider (96 fingers and a 6-finger replica, the same quiescent current), so that both devices have the same slope: the lowest output common mode rose from 0.70 to 0.98 V, still out of range, and near saturation it rose above the held value, 1.91 V against 1.71 V, where the loop cannot pull it down. The gain fell to 11.80 dB and IM3 did not move (-19.60 dBc).
+- PMOS output devices 20 % wider (96 fingers and a 6-finger replica, the same quiescent current), so that both devices have the same slope: the lowest output common mode rose from 0.69 to 0.98 V (both from the first version of the p1db bench, one sweep of 1 dB steps held 300 ns each), still out of range, and near saturation it rose above the held value, 1.91 V against 1.71 V, where the loop cannot pull it down. The gain fell to 11.80 dB and IM3 did not move (-19.60 dBc).
 - A slow trim of the output PMOS line from the common-mode amplifier's other branch (a 4-finger PMOS copy of that branch fed into the line's replica node), which widens the range without quiescent current: the enable bench no longer settled within 1 us at tt, ss_hot or ff_cold (0.17 to 0.20 dB from the held copy at the end of the window), and the p1db bench's fifth level still drifted by 0.062 dB, so the trim's slow pole shows in every transient.
 
 The loop's range under drive stays open (``pegab:output_cm_drive``). The common-mode loop's phase margin at the largest level is not measured: the loop bench is an ac analysis about the DC point, and no bench measures the loop at a large-signal operating point yet (``pegab:cmfb_pm_drive``).
@@ -437,6 +437,6 @@ Run times and the CI budget
      - 3 corners
      - 10.3 to 11.7 min
 
-The p1db bench sets the time of the whole run, since the corners run side by side. The last clean-clone CI run before these benches took 12 minutes; with them it adds about 25 minutes on 8 cores.
+The p1db bench sets the time of the whole run, since the corners run side by side. The clean-clone CI run before the large-signal benches took 12 minutes; the one with them took 32.5 minutes on 8 cores that it had to itself, 22.8 of them for the pre-driver's specification table and 3.4 for its faults.
 
 The extracted runs are not made yet, as the layout is not drawn. An extracted netlist carries every wire's resistance and capacitance; taking it to run two to four times slower than the schematic, an assumption that no run has checked for this block, the p1db bench would take 50 to 100 minutes a corner, over the budget. The plan for them, by count: the extracted p1db bench keeps the three small-signal levels and steps of 4 dB up to the schematic's compression level less 4 dB, with the second run's three fine levels, about 12 levels against 22; the extracted twotone bench starts from the drive that the schematic run found and makes two runs instead of four; the enable bench runs as it is. That puts the extracted runs near 40 minutes a corner for p1db, side by side, and leaves the 60-minute limit for CI only if the schematic rows are not run again beside them. This is an estimate from the assumed ratio, not a run; the first extracted run is to time each bench again.
