@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every fault found by the reviews of the plan, with the case that shows it, its severity, what was done, and the test or run that covers it. Findings 1 to 11 come from the first review of the plan, which simulated each case with the kit's hv models. Cases R2.1 to R2.4 come from a second review, which read the plan and the specification and simulated nothing. Findings 12 to 17 come from trying the library as a new user would, probing the measurement code with inputs of known answer, and simulating the pre-driver's signal path at every corner. Findings 18 and 19 come from the review of the changed plan. Cases R3.1 to R3.7 come from a third review of the built schematic, given only the specification, the plan and the design section of the schematic study, which simulated each case at its worst corner with its own decks (mismatch drawn with the kit's mismatch sections and fixed seeds). A covering test or run that does not exist yet says so, and the open item has its row in ``signoff/pending``.
+This table carries every fault found by the reviews of the plan, with the case that shows it, its severity, what was done, and the test or run that covers it. Findings 1 to 11 come from the first review of the plan, which simulated each case with the kit's hv models. Cases R2.1 to R2.4 come from a second review, which read the plan and the specification and simulated nothing. Findings 12 to 17 come from trying the library as a new user would, probing the measurement code with inputs of known answer, and simulating the pre-driver's signal path at every corner. Findings 18 and 19 come from the review of the changed plan. Cases R3.1 to R3.7 come from a third review of the built schematic, given only the specification, the plan and the design section of the schematic study, which simulated each case at its worst corner with its own decks (mismatch drawn with the kit's mismatch sections and fixed seeds). Cases R4.1 to R4.3 come from a fourth review of a proposed change of the enable and bias scheme, given only the specification, the plan and a note of the change (its items A to E), which simulated a reduced bench of its own with the kit's devices and passives and ideal drivers, switches and loops. A covering test or run that does not exist yet says so, and the open item has its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,47 +16,47 @@ This table carries every fault found by the reviews of the plan, with the case t
      - The gain budget assumed 1 dB of coupling-divider loss where 2 pF against a 0.5 pF gate loses 1.9 dB, and the PMOS gate is nearer 0.85 pF. Half-circuits gave 1.5 to 5.9 dB at tt and -1.6 to 1.8 dB at ss_hot, against the 6 dB row.
      - high
      - A current-reuse complementary first stage supplies the gain, each output device has its own coupling capacitor large against its gate, and the gain is budgeted at ss_hot with 1 dB of margin.
-     - On the schematic, ``signoff run signoff/predriver.toml`` on 2026-12-23 gives 7.59 dB at ss_hot, 12.10 dB at tt and 15.69 dB at ff_cold (the project's row ``gain_corners``), and 11.49 dB at worst of 30 samples at tt (``gain_db``). The study's 30 samples at ss_hot give 7.07 dB at worst (``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30``), which meets the row and misses the plan's 8 dB target. The row after extraction is not run, because the layout is not drawn (``predriver:spec:gain_db``).
+     - On the schematic, ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives 7.54 dB at ss_hot, 12.03 dB at tt and 15.61 dB at ff_cold (the project's row ``gain_corners``), and 11.13 dB at worst of 30 samples at tt (``gain_db``). The study's 30 samples at ss_hot give 6.79 dB at worst (``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30``), which meets the row and misses the plan's 8 dB target. The row after extraction is not run, because the layout is not drawn (``predriver:spec:gain_db``).
    * - 2
      - A class-A first stage at 0.3 mA into 1 kohm swings at most 0.3 V per side, while the output gates need 0.6 to 0.7 V, so P1dB came out near -9 dBm against +3 dBm.
      - high
      - A class-AB first stage whose peak current exceeds its quiescent current, with a budget line for stage 1 swing at 1.3 times the needed gate swing at ss_hot.
-     - Not written yet: the p1db bench at ss_hot and the output P1dB row (``pegab:predriver_study``, ``predriver:spec:op1db_dbm``).
+     - The p1db bench (``benches/predriver_p1db.sch``) on the schematic: ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives +14.55 dBm at ss_hot, +16.78 dBm at tt and +18.35 dBm at ff_cold, because the stage 1 outputs swing close to the rails before the output devices compress. The p1db bench does not print the stage 1 swing, so the budget line of 1.3 times the needed gate swing is shown only by the small-signal ratio of the parts bench (schematic study, section Stage 1 offset against its swing). The row after extraction is not run (``predriver:spec:op1db_dbm``).
    * - 3
      - A plain hv mirror at L = 0.45 um reads 22 to 32 % high with its output at VDD/2 and its diode at 0.75 V, which puts the quiescent current at 2.0 mA at tt and 2.3 mA at ff_cold.
      - high
      - Replicas are held at the drain voltage of the device they mirror, and the 2 mA limit is budgeted at ff_cold with IBIAS at 11 uA and the worst of 30 samples.
-     - The mirror bench of ``signoff/primitives.toml`` prints the ratio error of every mirror size with the output at the diode's voltage and at VDD/2, after extraction at all three corners (``doc/primitives.rst``). It shows 7 to 16 % at VDD/2 for the NMOS sizes at L = 1 um and 3.6 % at L = 2 um, against 0.05 % with the drain matched. On the pre-driver's schematic, whose replicas are cascoded to the drain voltage of the device they mirror, ``signoff run signoff/predriver.toml`` on 2026-12-23 gives 1.68 mA at worst of 30 samples at tt (``iq_ma``) and 1.72 mA at ff_cold without mismatch (``iq_corners``), and the study's 30 samples at ff_cold with IBIAS at 11 uA give 1.955 mA at worst (``signoff sim signoff/predriver.toml parts --schematic --corner ff_cold --samples 30``). The row after extraction is not run (``predriver:spec:iq_ma``).
+     - The mirror bench of ``signoff/primitives.toml`` prints the ratio error of every mirror size with the output at the diode's voltage and at VDD/2, after extraction at all three corners (``doc/primitives.rst``). It shows 7 to 16 % at VDD/2 for the NMOS sizes at L = 1 um and 3.6 % at L = 2 um, against 0.05 % with the drain matched. On the pre-driver's schematic, whose replicas are cascoded to the drain voltage of the device they mirror, ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives 1.66 mA at worst of 30 samples at tt (``iq_ma``) and 1.70 mA at ff_cold without mismatch (``iq_corners``), and the study's 30 samples at ff_cold with IBIAS at 11 uA give 1.909 mA at worst (``signoff sim signoff/predriver.toml parts --schematic --corner ff_cold --samples 30``). The row after extraction is not run (``predriver:spec:iq_ma``).
    * - 4
      - Mirror gates pulled to VSS in power-down collapse the reference node when EN rises, and VBN then has to recharge about 5 pC, so the enable time exceeds 200 ns at ss_hot.
      - high
      - Legs are cut in their drain or source path, a one-shot precharges every node behind a coupling capacitor, and the enable time is budgeted as charge over current at ss_hot with 9 uA.
-     - The enable bench starts from the DC point with EN low and steps EN and IBIAS together; ``signoff run signoff/predriver.toml`` on 2026-12-23 gives 170.1 ns at ss_hot with IBIAS at 9 uA, 134.5 ns at tt and 104.9 ns at ff_cold. The planted fault ``predriver_enable_weak`` doubles the one-shot's capacitors and is caught at ss_hot (320.3 ns) in the same run. The schematic study splits the time into its charge-over-current terms (section Enable time). Over mismatch the block misses the limit (finding 18). The row after extraction is not run (``predriver:spec:t_enable_ns``).
+     - The enable bench starts from the DC point with EN low and steps EN and IBIAS together; ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives 174.6 ns at ss_hot with IBIAS at 9 uA, 146.8 ns at tt and 104.8 ns at ff_cold. The planted fault ``predriver_enable_weak`` doubles the one-shot's capacitors and is caught at ss_hot (322.5 ns) in the same run. The schematic study splits the time into its charge-over-current terms (section Enable time). Over mismatch the block misses the limit (finding 18). The row after extraction is not run (``predriver:spec:t_enable_ns``).
    * - 5
      - The input common-mode node floated in power-down behind 100 pF DC blocks and took 1.5 to 6 us to recover.
      - high
      - The input termination's centre is tied to VSS and stage 1 is AC-coupled, so no input node needs recharging.
-     - The enable bench's source has 100 pF DC blocks on both inputs, and ``signoff run signoff/predriver.toml`` on 2026-12-23 meets the row at the three corners (170.1 ns at worst). The row after extraction is not run (``predriver:spec:t_enable_ns``).
+     - The enable bench's source has 100 pF DC blocks on both inputs, and ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) meets the row at the three corners (174.6 ns at worst). The row after extraction is not run (``predriver:spec:t_enable_ns``).
    * - 6
      - Counting only the VDD pin left the 10 uA IBIAS current out of the power-down current, which then passed at ten times its limit.
      - high
      - IBIAS flows only while EN is high, and the quiescent and power-down currents are read at the VSS pin.
-     - The dc bench reads both currents at the VSS pin, with IBIAS stepped off while EN is low. ``signoff run signoff/predriver.toml`` on 2026-12-23 gives 0.30 uA at worst (ff_cold at 125 C and 3.6 V) over the nine points of the power-down row. The row after extraction is not run (``predriver:spec:ipd_ua``).
+     - The dc bench reads both currents at the VSS pin, with IBIAS stepped off while EN is low. ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives 0.45 uA at worst (ff_cold at 125 C and 3.6 V) over the nine points of the power-down row. The row after extraction is not run (``predriver:spec:ipd_ua``).
    * - 7
      - A CMFB loop closed through the AC-coupled PMOS gate network has a phase margin of at most 22 degrees, under 18 at ff_cold.
      - high
      - The CMFB amplifier drives a small DC-coupled correction device at each output, with no coupling capacitor in the loop.
-     - The common-mode loop bench (``benches/predriver_cmloop.sch``) breaks each loop with Tian's method and prints its phase margin. ``signoff run signoff/predriver.toml`` on 2026-12-23 gives 129.7 to 131.3 degrees for the output loop (row ``cmfb_pm``) and 81.5 to 101.5 degrees for the stage 1 loop (row ``cm1_pm``) at the three corners, each at least 45. ``tests/test_predriver.py`` compares the bench's phase reading with a two-pole loop worked out in closed form (72.98 degrees both ways). The rows after extraction are not run, and the margin at the largest drive level waits for the p1db bench.
+     - The common-mode loop bench (``benches/predriver_cmloop.sch``) breaks each loop with Tian's method and prints its phase margin. ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives 131.1 to 135.5 degrees for the output loop (row ``cmfb_pm``) and 81.1 to 101.1 degrees for the stage 1 loop (row ``cm1_pm``) at the three corners, each at least 45. ``tests/test_predriver.py`` compares the bench's phase reading with a two-pole loop worked out in closed form (72.98 degrees both ways). The cmdrive bench measures the output loop at the largest level of the p1db bench, where its gain stays under unity (finding 19, ``predriver:spec:cmfb_drive_pm``). The rows after extraction are not run.
    * - 8
      - Taking the first swept level that is 1 dB compressed, with 2 to 2.5 dB steps, reads P1dB 1.1 to 1.8 dB high.
      - high
      - P1dB is interpolated in dB between the bracketing levels with steps of 0.5 dB near compression, and the measurement fails when nothing compresses or the first level already does.
-     - ``tests/test_rf_measure.py``: ``test_p1db_by_hand`` and ``test_p1db_interpolates_below_the_first_compressed_level`` against a closed-form cubic compression curve, ``test_coarse_steps_around_compression_fail``, ``test_sweep_that_never_compresses_fails`` and ``test_sweep_that_starts_compressed_fails``. The p1db bench of the pre-driver is not written yet (``predriver:spec:op1db_dbm``).
+     - ``tests/test_rf_measure.py``: ``test_p1db_by_hand`` and ``test_p1db_interpolates_below_the_first_compressed_level`` against a closed-form cubic compression curve, ``test_coarse_steps_around_compression_fail``, ``test_sweep_that_never_compresses_fails`` and ``test_sweep_that_starts_compressed_fails``. The p1db bench reads the pre-driver with these functions, with 0.5 dB steps around compression (``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC), +14.55 dBm at ss_hot). The row after extraction is not run (``predriver:spec:op1db_dbm``).
    * - 9
      - Reading the settled amplitude at the end of the enable window takes any tail slower than the window as settled.
      - high
      - The reference is a run with EN held high, and the measurement fails when the window's end is not within 0.1 dB of it.
-     - ``tests/test_rf_measure.py``: ``test_enable_time_by_hand`` on an exponential envelope against its closed form, ``test_envelope_slower_than_the_window_fails`` and ``test_tail_slower_than_the_window_fails``. The enable bench of the pre-driver is not written yet (``predriver:spec:t_enable_ns``).
+     - ``tests/test_rf_measure.py``: ``test_enable_time_by_hand`` on an exponential envelope against its closed form, ``test_envelope_slower_than_the_window_fails`` and ``test_tail_slower_than_the_window_fails``. The enable bench of the pre-driver reads each run against a copy held enabled with these functions (``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC)). The row after extraction is not run (``predriver:spec:t_enable_ns``).
    * - 10
      - The kit's KLayout LVS deck extracts ptap1 and ntap1 as devices and puts bulks on the tap's net, so every primitive fails against a schematic without taps, and its script exits 0 on a mismatch.
      - high
@@ -66,17 +66,17 @@ This table carries every fault found by the reviews of the plan, with the case t
      - At +3 dBm the ideal class-B bridge reaches 15 % drain efficiency and the PAE at most about 10 %, so the 20 % stretch row needs about +9 dBm at P1dB.
      - medium
      - The analysis stays in the schematic study with its attempts, and the row is printed as unmet until it is met.
-     - Not written yet: the p1db bench's ``pae_pct`` figure and the study's record of attempts (``predriver:spec:pae_pct``, ``pegab:predriver_study``).
+     - The p1db bench prints ``pae_pct`` at P1dB: ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives 40.5 % at ss_hot, 55.8 % at tt and 61.9 % at ff_cold, because P1dB lies near +15 dBm and above rather than near +3 dBm. The row after extraction is not run.
    * - R2.1
      - The quiescent limit of 2 mA holds at every corner, ss_hot included. With 0.3 mA set aside for bias, CMFB and mismatch, about 1.7 mA is left for the signal path at ss_hot, where a gm-holding bias wants more current. Scaling the half-circuit's 6.8 dB at 1.9 mA with gm about I^0.7 gives about 5.4 dB before extraction, under the 6 dB row.
      - high
      - The case's scaling was refuted by simulation (finding 12). The schematic study counts the quiescent current by part at ss_hot, tt and ff_cold with bias, both common-mode loops, IBIAS and mismatch, and runs the gain with 30 samples at ss_hot.
-     - On the schematic: the study's 30 samples at ss_hot give 7.07 to 8.24 dB (``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30``) with the block drawing 1.25 to 1.45 mA there (the same command with the parts bench), every bias, loop and IBIAS current counted at the VSS pin. The row is met and the plan's 8 dB target is missed by 0.9 dB at worst. Not run after extraction (``pegab:review_gain_ss_hot``).
+     - On the schematic: the study's 30 samples at ss_hot give 6.79 to 8.17 dB (``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30``) with the block drawing 1.24 to 1.44 mA there (the same command with the parts bench), every bias, loop and IBIAS current counted at the VSS pin. The row is met and the plan's 8 dB target is missed by 1.2 dB at worst. Not run after extraction (``pegab:review_gain_ss_hot``).
    * - R2.2
      - The crossings run only the dc bench, whose two rows have upper limits alone, so a block starved of headroom at ss and -40 C passes with a low current while its gain, enable time and P1dB are never measured there.
      - high
      - The crossings run the dc, ac, enable and p1db benches on the schematic, each held to its locked limit (``signoff/predriver_crossings.toml``, ``make crossings``).
-     - ``signoff sim signoff/predriver_crossings.toml dc ac enable p1db --schematic`` at the five crossings on 2026-12-23 (the schematic study, section Crossings): the enable time misses at four of five and the gain at ss with bcs passives misses by 0.05 dB at worst of 30 samples (``pegab:crossings``).
+     - ``signoff sim signoff/predriver_crossings.toml dc ac enable --schematic`` at the five crossings on 2026-12-23, after the change of the enable scheme (the schematic study, section Crossings): the enable time is met at all five (194.0 ns at worst, ss and -40 C), where it missed at four before the change, and the gain at ss with bcs passives misses, 5.68 dB at worst of 30 samples. The p1db bench ran at the crossings only before the change (``pegab:crossings``).
    * - R2.3
      - A ptap ring left unconnected to VSS in the pre-driver's layout passes signoff's LVS (taps are wires, so Magic joins it through the substrate), the extracted benches and the guard-ring rule, which checks shape and not net.
      - high
@@ -86,12 +86,12 @@ This table carries every fault found by the reviews of the plan, with the case t
      - No planned run reaches ff at 125 C and 3.6 V, the worst point for power-down current, so a leaky switch could pass the 1 uA row at all three corners.
      - high
      - The locked power-down row now runs every corner also at -40 C, 27 C and 125 C, so ff at 3.6 V and 125 C is a point of the row itself.
-     - On the schematic, ``signoff run signoff/predriver.toml`` on 2026-12-23 runs the power-down row at ff_cold (3.6 V) at 125 C and gives 0.30 uA, the worst of its nine points. Not run after extraction (``pegab:review_ipd_ff_hot``, ``predriver:spec:ipd_ua``).
+     - On the schematic, ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) runs the power-down row at ff_cold (3.6 V) at 125 C and gives 0.45 uA, the worst of its nine points. Not run after extraction (``pegab:review_ipd_ff_hot``, ``predriver:spec:ipd_ua``).
    * - 12
      - A second review estimated 5.4 dB at ss_hot within 1.7 mA. Point E of the feasibility study gave 9.9 dB at ss_hot on 1.25 mA, and 9.4 dB at worst over 30 samples. What binds is the quiescent current at ff_cold, 1.53 mA for the signal path alone and 1.65 mA at worst over 30 samples before the CMFB amplifier is counted. A gm-constant bias drew 2.32 mA at the ss crossing with bcs passives.
      - high
      - Every bias current is a constant multiple of IBIAS, and the budgets are counted at the VSS pin with every overhead and checked at ff_cold with 30 samples.
-     - On the schematic, the study's parts bench counts the current by part at the VSS pin: everything but the signal path draws 0.195 mA at ff_cold, and the whole block 1.955 mA at worst of 30 samples at ff_cold with IBIAS at 11 uA, under the 2 mA limit and over the 1.9 mA target (``signoff sim signoff/predriver.toml parts --schematic --corner ff_cold --samples 30``). The gain at ss_hot is 7.07 dB at worst of 30 samples, and the output lines were cut from 17 to 16 units to keep the current under the limit (the schematic study, sections Quiescent current and Gain). The extracted rows are not run (``predriver:spec:iq_ma``, ``predriver:spec:gain_db``). The replica mirrors that the block needs exist as primitives: the mirror bench of ``signoff run signoff/primitives.toml`` on 2026-12-22 gives their ratio error with the output at the diode's voltage (0.2 % at most, nmirror_1to20_w1p25_l0p45_r4) and its spread over 30 samples at tt (sigma 6.5 % for nmirror_1to20_w2p625_l0p45_r2 and 2.2 % for pmirror_1to20_w3p625_l0p4_r2), which the study must count.
+     - On the schematic, the study's parts bench counts the current by part at the VSS pin: everything but the signal path draws 0.175 mA at ff_cold, and the whole block 1.909 mA at worst of 30 samples at ff_cold with IBIAS at 11 uA, under the 2 mA limit (``signoff sim signoff/predriver.toml parts --schematic --corner ff_cold --samples 30``). The gain at ss_hot is 6.79 dB at worst of 30 samples, and the output lines were cut from 17 to 16 units to keep the current under the limit (the schematic study, sections Quiescent current and Gain). The extracted rows are not run (``predriver:spec:iq_ma``, ``predriver:spec:gain_db``). The replica mirrors that the block needs exist as primitives: the mirror bench of ``signoff run signoff/primitives.toml`` on 2026-12-22 gives their ratio error with the output at the diode's voltage (0.2 % at most, nmirror_1to20_w1p25_l0p45_r4) and its spread over 30 samples at tt (sigma 6.5 % for nmirror_1to20_w2p625_l0p45_r2 and 2.2 % for pmirror_1to20_w3p625_l0p4_r2), which the study must count.
    * - 13
      - A PMOS 1:2 mirror with 3 um fingers at L = 0.45 um failed the kit's DRC with 12 Cnt.b errors at the ring corners, where the contact arrays of the side and cross tap PCells came 0.17 um apart. A random draw of eight legal sizes failed four times, two of them the same way.
      - high
@@ -120,18 +120,18 @@ This table carries every fault found by the reviews of the plan, with the case t
    * - 18
      - The one-shot steps the output gates by 0.71 V (NMOS) and 0.82 V (PMOS) at ss_hot, which kicks the stage 1 outputs by 45 to 75 mV through the couplings; they then settle through 20 kohm in about 240 ns. Clamping the stage 1 outputs gave 40 ns, but a 50 mV stage 1 common-mode offset brought it back to 280 ns.
      - high
-     - The one-shot clamps both stage 1 outputs to VDD/2 (PX) and then to the tap (PK) while the gates are precharged, and a stage 1 common-mode loop with DC-coupled correction devices removes the common-mode offset. Over mismatch this is not enough: the stage 1 differential offset released at the end of PK, the output gates' unfinished precharge and the one-sided output common-mode loop keep most samples over the limit.
-     - Without mismatch, ``signoff run signoff/predriver.toml`` on 2026-12-23 meets the row at the three corners (170.1 ns at ss_hot). Over 30 mismatch samples (``python blocks/predriver/study.py --corner CORNER --samples 30 --jobs 3``, each sample against its own settled amplitude), 23 of 30 exceed 200 ns at ss_hot and 22 of 30 at ff_cold, with worst figures of 1010 and 802 ns and some samples not settled at 1.5 us. Listed as ``pegab:miss:enable-mismatch``; the schematic study, section Enable time, gives the causes shown in one failing sample.
+     - The one-shot clamps both stage 1 outputs to VDD/2 (PX) and then to the tap (PK) while the gates are precharged, and a stage 1 common-mode loop with DC-coupled correction devices removes the common-mode offset. Over mismatch this is not enough: the stage 1 differential offset released at the end of PK, the output gates' unfinished precharge and the one-sided output common-mode loop keep most samples over the limit. The stage 1 gates now sit on 3 kohm and are released first, and the precharge drivers follow the lines and are twice as strong (the fourth review, cases R4.1 to R4.3), which brings most samples at ss_hot under the limit but not those at ff_cold.
+     - Without mismatch, ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) meets the row at the three corners (174.6 ns at ss_hot). Over 30 mismatch samples (``python blocks/predriver/study.py --corner CORNER --samples 30 --jobs 3``, each sample against its own settled amplitude), the design before the change of the enable scheme had 23 of 30 over 200 ns at ss_hot and 22 of 30 at ff_cold, with worst figures of 1010 and 802 ns. With the change (stage 1 gates on 3 kohm and released first, drivers that follow the lines, drivers twice as strong) 6 of 30 exceed 200 ns or do not settle at ss_hot (worst 823 ns) and 21 of 30 at ff_cold (worst 645 ns). Listed as ``pegab:miss:enable-mismatch``; the schematic study, section Enable time, gives the causes shown in one failing sample.
    * - 19
      - The feasibility load held its centre at VDD/2 and supplied the difference of the output devices' average currents, about 5.4 mA a side near P1dB at ss_hot. With the specification's load and a loop with 20 um correction devices, P1dB at ss_hot fell from +12.2 to +9.7 dBm and the output common mode fell to 0.9 V.
      - medium
      - Not mended. The p1db bench runs with the specification's load and the real loop and prints the output common mode at each level. Wider PMOS output devices and a slow trim of the PMOS line were tried on copies and not kept (the schematic study, section Large signals).
-     - ``signoff run signoff/predriver.toml`` on 2026-12-23: P1dB +14.53, +16.75 and +18.34 dBm at ss_hot, tt and ff_cold, but the output common mode falls to 0.91, 0.67 and 0.56 V under drive, out of the loop's range (``pegab:output_cm_drive``). The loop's phase margin at the largest level is not measured (``pegab:cmfb_pm_drive``).
+     - ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC): P1dB +14.55, +16.78 and +18.35 dBm at ss_hot, tt and ff_cold, but the output common mode falls to 0.92, 0.67 and 0.56 V under drive, out of the loop's range (``pegab:output_cm_drive``). At the largest level the cmdrive bench finds the loop's gain under unity at every test tone, so the loop has no phase margin there (``predriver:spec:cmfb_drive_pm``).
    * - R3.1
      - Enable with mismatch: ss_hot seed 12 takes 293 ns and ff_cold seed 23 takes 302 ns against a copy held high with the same seed, because the output common-mode loop leaves its range after the precharge ends (output common mode near 50 mV at ff_cold seed 23, its correction gate at its limit, the amplitude 4.7 dB low).
      - high
-     - Not mended. The study's 30-sample runs confirm the miss at both corners. Four changes were tried on copies (section Enable time over mismatch of the schematic study); the best, with the stage 1 gates released first on 3 kohm and stronger precharge drivers that follow the lines, brings ss_hot to 1 of 6 samples over 200 ns and leaves ff_cold at 3 of 6. It changes the architecture and is not adopted before a review.
-     - ``python blocks/predriver/study.py --corner CORNER --samples 30 --jobs 3``: 23 of 30 over 200 ns at ss_hot and 22 of 30 at ff_cold (``pegab:miss:enable-mismatch``).
+     - Partly mended. Nine changes were tried on copies (section Enable time over mismatch of the schematic study). The fourth, with the stage 1 gates released first on 3 kohm and stronger precharge drivers that follow the lines, was reviewed (cases R4.1 to R4.3) and adopted. The output common-mode loop still has range in one direction only, and at ff_cold the stage 1 outputs still move when the output gates are released.
+     - ``python blocks/predriver/study.py --corner CORNER --samples 30 --jobs 3``: 23 of 30 over 200 ns at ss_hot and 22 of 30 at ff_cold before the change, 6 and 21 of 30 over the limit or unsettled with it (``pegab:miss:enable-mismatch``).
    * - R3.2
      - Without mismatch at ss_hot, the output common mode sits at 2.71 to 2.79 V from 200 to 300 ns after EN, against 1.55 V settled, with the output correction device off, and comes back within 50 mV only about 1.1 us after EN. The enable row reads 170 ns because the amplitude is only 0.4 dB low, so the row cannot see that the output has no large-signal headroom for about 1 us. The stage 1 common mode is still 35 mV from its end when the drivers let go, which contradicts the design section's claim that the stage 1 outputs settle while the output gates are held.
      - high
@@ -151,9 +151,9 @@ This table carries every fault found by the reviews of the plan, with the case t
      - The output stays muted (-19 dB) until about 150 ns after EN at ss_hot and the last window ends at 163.6 ns, so the enable time is set by the windows, with about 30 ns of margin against the limit and nothing for mismatch. The windows follow the corners and ss_hot is the worst of the ss points tried.
      - low
      - Not mended; the windows are the budget of the enable time.
-     - The enable bench in ``signoff run signoff/predriver.toml`` (170.1 ns at ss_hot).
+     - The enable bench in ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) (174.6 ns at ss_hot).
    * - R3.6
-     - Targets of the plan missed with the limits met: gain at ss_hot 7.07 dB at worst of 30 samples against the 8 dB target, quiescent current at ff_cold 1.947 mA at worst of 30 samples against the 1.9 mA target.
+     - Targets of the plan missed with the limits met: gain at ss_hot 6.79 dB at worst of 30 samples against the 8 dB target, quiescent current at ff_cold 1.947 mA at worst of 30 samples against the 1.9 mA target.
      - low
      - Recorded in the schematic study (sections Quiescent current and Gain).
      - ``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30`` and the parts bench at ff_cold with 30 samples.
@@ -162,3 +162,20 @@ This table carries every fault found by the reviews of the plan, with the case t
      - low
      - Not mended. The study refuses a sample whose amplitude still drifts by more than 0.05 dB over its last ten periods, and reports it as not settled; a slower drift passes. The failing counts stand, and a figure within 200 ns may read a few ns short.
      - Named in the schematic study, section Enable time over mismatch.
+   * - R4.1
+     - With change A (stage 1 gates on 3 kohm, released first), the stage 1 outputs still build up their differential offset after the output gates are released, because the tap clamp ends only 5 ns before the output drivers let go at tt. In the review's bench at ff_cold, on the sample with the largest static offset of 30 (206 mV between the stage 1 outputs), the output NMOS gates differ by 114 mV at 200 ns after EN against 112 mV without A, and the amplitude is 0.28 dB off the held run, with ideal drivers, switches and loops.
+     - medium
+     - Not mended. Ending the tap clamp with the X precharge was tried on the block (attempt 8 of the schematic study, section Enable time over mismatch) and left ff_cold at 3 of 6 samples over 200 ns. Holding the output drivers for three stage 1 time constants after the clamp (about 200 ns) does not fit in the 200 ns limit at ss_hot.
+     - ``python blocks/predriver/study.py --corner ff_cold --samples 30 --jobs 3`` (``pegab:miss:enable-mismatch``).
+   * - R4.2
+     - Change E (a wider output common-mode range bought by cutting the PMOS output line from 16 to 14 units) costs 0.28 dB of gain at ss_hot in the review's bench, and change A 0.12 dB. With E the worst of 30 samples at ss_hot is 6.52 dB on the schematic, which leaves about 0.5 dB for the plan's 1 dB of extraction loss.
+     - high
+     - E is not adopted. A to C are.
+     - ``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30`` (section Gain of the schematic study); the extracted run is not made (``pegab:review_gain_ss_hot``).
+   * - R4.3
+     - The quiescent current at ff_cold over 30 samples is 1.909 mA with A to C and 1.94 mA with E, over the plan's 1.9 mA target and under the 2 mA limit.
+     - medium
+     - E is not adopted. The target stays missed with A to C (section Quiescent current of the schematic study).
+     - ``signoff sim signoff/predriver.toml parts --schematic --corner ff_cold --samples 30``.
+
+The fourth review did not simulate change D (mirror-current delays, not adopted), the charge injection of the release switches or the loading of the line followers under change B, and did not run the loops' phase margins, P1dB or the power-down current. The block's own benches on the changed schematic include the switches and followers as drawn, and ``signoff run signoff/predriver.toml`` runs the last three rows (the specification table of the datasheet).

@@ -33,6 +33,9 @@ A bench of a sign-off configuration names the script in its ``post`` key, for ex
    * - ``efficiency``
      - any run at one drive level
      - ``pout_dbm``, ``pdc_mw``, ``idd_ma``, ``idd_h1_ma``, ``de_pct``, and ``pin_dbm`` and ``pae_pct`` when the record holds the input port
+   * - ``cmdrive``
+     - cmdrive
+     - ``out_cm_v``, ``cmfb_drive_peak_db``, ``cmfb_drive_ugf_hz``, ``cmfb_drive_pm_deg``
 
 The defaults match the pre-driver's specification, so a bench normally passes no option.
 
@@ -53,7 +56,7 @@ The defaults match the pre-driver's specification, so a bench normally passes no
      - 95 MHz and 105 MHz
    * - ``--periods``
      - whole periods in the Fourier window
-     - 10 periods of the tone, and 2 periods of 5 MHz for twotone
+     - 10 periods of the tone, 2 periods of 5 MHz for twotone, and 1 period of the tone grid for cmdrive
    * - ``--load``
      - differential load resistance
      - 100 ohm
@@ -66,7 +69,7 @@ The defaults match the pre-driver's specification, so a bench normally passes no
    * - ``--tone-dbm``, ``--tone-window-db``
      - output power per tone of twotone, and how far it may miss
      - 0 dBm, 0.5 dB
-   * - ``--file``, ``--levels``, ``--ac``, ``--high``
+   * - ``--file``, ``--levels``, ``--ac``, ``--high``, ``--voltage``, ``--current``, ``--tones``
      - file names in the run folder
      - the names in the layout table below
 
@@ -100,6 +103,12 @@ The reader takes each value only in the form that ``wrdata`` prints, with one di
      - current into the IBIAS pin
    * - ``ven``
      - voltage at the EN pin
+   * - ``vd``, ``id``
+     - voltage at V2D, the correction device side of the opened output common-mode loop, and the current from the amplifier side into it, ``-i(vi2)``
+   * - ``vinj``, ``iinj``
+     - the injected voltage ``v(v2d) - v(v2a)`` of the voltage run, and the current injected into V2D in the current run
+   * - ``vcm``
+     - output common mode, ``(v(outp) + v(outn)) / 2``
 
 Each kind reads its own files from the run folder.
 
@@ -124,6 +133,9 @@ Each kind reads its own files from the run folder.
    * - ``efficiency``
      - ``efficiency.dat``
      - ``vout``, ``vdd``, ``idd``, and ``vbias`` with ``ibias`` and ``vin`` with ``iin`` where the circuit has them
+   * - ``cmdrive``
+     - ``tones.txt``, ``loop_voltage.dat`` with the voltage injected, and ``loop_current.dat`` with the current injected
+     - ``vout``, ``vd``, ``id`` in both, ``vcm`` and ``vinj`` in ``loop_voltage.dat``, ``iinj`` in ``loop_current.dat``
 
 The level file of p1db has one line per level, giving the record's file name and the level's available input power in dBm, in rising order. Lines that start with ``#`` are ignored. The p1db deck runs the ac bench's small-signal tone as well and writes it as ``ac.dat``, because each bench runs in a folder of its own. A deck can write the sweep in one loop, as ``tests/cases/cubic_sweep.sp`` does.
 
@@ -204,10 +216,19 @@ Efficiency at one level
 
 The efficiency kind reads one record at one drive level and gives Pout, Pdc, the mean and the fundamental of the VDD current, the drain efficiency and, when the record holds the input port, the PAE. It counts every supply pin that the record holds and prints which ones it counted.
 
+Common-mode loop under drive
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The cmdrive kind gives the output common-mode loop's gain at the largest drive level of the p1db bench, where an ac analysis about the DC point does not see the operating point. The bench drives the opened copy of the block, ``predriver_cmloop``, and runs Tian's method as two transients: one with a multi-tone voltage in series at the break, between V2A and V2D, and one with the same tones as a current into V2D. The tones are odd whole MHz from 1 to 79 MHz, listed in ``tones.txt``. No sum or difference of two of them lands on a third, because such products are even, and no two add up to 100 MHz, so that no tone's image 100 MHz - f, which the drive mixes it to, lands on another. The script refuses a tone list that breaks the image rule.
+
+The window is the last whole period of the tones' common grid, 1 us at 1 MHz, which also holds 100 periods of the drive. Each of ``vd`` and ``id`` is taken at every tone and divided by the phasor of the injection of its run, so that the four phasors are those of a unit injection, as in the ac bench. Tian's formula is then applied exactly as ``tian()`` writes it for the ac bench. The phase is continuous from the lowest tone up. ``cmfb_drive_ugf_hz`` is where the gain first falls through 0 dB with rising frequency, and ``cmfb_drive_pm_deg`` is 180 degrees plus the phase there. Both come from a cubic fit in log frequency through the two tones around the fall and one more on each side, because a straight line between tones 25 % apart misses the phase by a few tenths of a degree. The drift check runs at 100 MHz on ``vout`` in both records, between the first and the last period of the window. ``out_cm_v`` is the mean of ``vcm`` over the window of the voltage run.
+
+Where the gain does not fall through unity between the lowest and the highest tone, the script prints ``out_cm_v`` and ``cmfb_drive_peak_db``, the largest gain over the tones, and then fails. That is the one case where a failing kind prints figures, so that the row's record shows how far the loop was from unity.
+
 Failures
 --------
 
-Every kind exits with status 1 and prints ``error: measure KIND:`` and the reason on standard error when it cannot give a figure that holds. It prints no figure in that case.
+Every kind exits with status 1 and prints ``error: measure KIND:`` and the reason on standard error when it cannot give a figure that holds. It prints no figure in that case, except for the peak gain of cmdrive.
 
 .. list-table::
    :header-rows: 1
@@ -236,11 +257,13 @@ Every kind exits with status 1 and prints ``error: measure KIND:`` and the reaso
      - a tone is more than 0.5 dB from 0 dBm at the output, or an IM3 product is not below its tone
    * - enable
      - no VDD is given, EN starts high or never reaches VDD/2, the run begins less than one period before EN rises, the output is already within 0.5 dB of the reference in the period before EN rises, or the last period is more than 0.1 dB from the reference
+   * - cmdrive
+     - the tone file is missing or garbled, lists fewer than two tones or a tone twice, or lists a tone that is not a whole number of hertz, lies on a harmonic of the drive or meets another tone's image about one; a tone is missing from an injection; the record holds less than the window of the tone grid; or the loop gain never falls through unity between the lowest and the highest tone
 
 Tests
 -----
 
-``tests/test_rf_waves.py`` covers the reader and the Fourier sums, and ``tests/test_rf_measure.py`` covers the figures. The synthetic records are written into each test's own folder by ``tests/cases/rf_waves.py``, in the same ``wrdata`` format and with a varying time step. Each kind of figure is compared with a hand calculation at one point.
+``tests/test_rf_waves.py`` covers the reader and the Fourier sums, ``tests/test_rf_measure.py`` covers the figures, and ``tests/test_rf_loop.py`` covers the loop under drive with records from ``tests/cases/rf_loop.py``. The synthetic records are written into each test's own folder by ``tests/cases/rf_waves.py``, in the same ``wrdata`` format and with a varying time step. Each kind of figure is compared with a hand calculation at one point.
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +301,12 @@ Tests
    * - drain efficiency in ngspice
      - the ideal class-B stage below
      - ``test_class_b_efficiency_in_ngspice``
+   * - loop gain under drive
+     - a two-pole loop A / ((1 + jf/p1)(1 + jf/p2)) set to a crossing and a phase margin, behind an amplifier impedance and a device admittance at the break. The script reads the crossing within 0.1 % and the margin within 0.05 degrees.
+     - ``test_two_pole_loop_by_hand``
+   * - loop gain in ngspice
+     - two transconductance stages in a ring, opened with the bench's injections. The transients agree with the ac bench's method on the same ring within 0.2 % and 0.2 degrees.
+     - ``test_ideal_loop_in_ngspice_against_the_ac_method``
    * - reading ngspice's output
      - ``tests/cases/rf_wrdata.sp`` writes a 1 V sine on 0.5 V at the default eight digits and at twelve, with a step of exactly T/100. Both read as 1 V within 0.1 %.
      - ``test_reads_what_ngspice_writes``

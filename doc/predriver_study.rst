@@ -36,10 +36,10 @@ The signal path follows the plan: a terminated input, a complementary current-re
      - rppd, 7 kohm a side
      -
    * - bias resistors
-     - rppd, 30 kohm to every gate
+     - rppd, 3 kohm to each stage 1 gate, 30 kohm to each output gate
      -
 
-A mirror unit carries IBIAS/9. Each bias line is a replica of the device it biases, at the same finger width and length, held at the VREF drain voltage by a cascode, with a follower that drives the line (G) and a second, matched follower (GS) that feeds the precharge drivers only. Every current leg is cut in power-down and the gates are held at the rails.
+A mirror unit carries IBIAS/9. Each bias line is a replica of the device it biases, at the same finger width and length, held at the VREF drain voltage by a cascode, with a follower that drives the line and the precharge driver's input. Every current leg is cut in power-down and the gates are held at the rails.
 
 Two common-mode loops depart from the plan in how they correct. The stage 1 loop compares the centre of the stage 1 outputs with VREF and drives a DC-coupled correction PMOS at each stage 1 output, like the output loop, instead of trimming the P1 line. A trim of the line would have to act through the 30 kohm and 10 pF gate network, a pole near 0.5 MHz, and it set the recovery of the stage 1 outputs after enable. The tap of the stage 1 load is a 2 pF capacitor with no driver. At DC the centre carries no current, because the loop holds the outputs' centre at VREF, and the load's centre is a virtual ground for the differential signal. Both loops are current-mode amplifiers whose diode on the VREF side is the gate of the correction devices, so each has one node inside the loop besides the stage output.
 
@@ -57,23 +57,29 @@ EN is buffered by sg13_hv inverters and starts a chain of RC delays (rppd and cm
    * - HOLD
      - until 27 ns
      - holds every gate at its rail while the stage 1 outputs are charged
+   * - PS
+     - 27 to 100 ns
+     - connects both stage 1 gates to their precharge drivers
    * - PX
      - until 100 ns
      - clamps both stage 1 outputs and the tap to a 600 ohm divider at VDD/2
-   * - PB
-     - 27 to 126 ns
-     - connects every gate to a precharge driver, a unity-gain OTA that follows the line's GS copy
+   * - RS
+     - from 100 ns
+     - connects the 3 kohm bias resistors of the stage 1 gates
    * - PK
      - until 121 ns
      - ties both stage 1 outputs to the tap, so that the stage 1 loop settles their centre while the differential part stays clamped
+   * - PB
+     - 27 to 126 ns
+     - connects both output gates to their precharge drivers
    * - PU
      - until 132 ns
      - biases the precharge drivers from resistor-fed diodes
    * - RB
      - from 126 ns
-     - connects the 30 kohm bias resistors
+     - connects the 30 kohm bias resistors of the output gates
 
-The drivers follow a copy of each line rather than the line itself, because the drivers' gate charge and their turn-off kick the lines, whose followers carry 4.4 uA. Their mirror loads are sized to the current density of the device each one precharges, which brings their offset under 2.6 mV at all three corners. The tap clamp is released before the drivers, so that the stage 1 outputs can move towards their own common mode while the output gates are still held. They do not get there: at ss_hot the stage 1 common mode is still 35 mV from its end when the drivers let go (case R3.2 of the design review, and the section Enable time below).
+Each precharge driver is a unity-gain OTA that follows its bias line directly. Its mirror load is sized to the current density of the device it precharges. The stage 1 gates are released first, onto 3 kohm, so that they settle in about 35 ns and the stage 1 outputs can move towards their own operating point while the output gates are still held. The 3 kohm resistors load the input side only, behind the 10 pF couplings from a 50 ohm termination, and cost about 0.1 dB of gain. The output gates keep 30 kohm, because their resistors load the stage 1 outputs. The stage 1 outputs still move when the output drivers let go, most at ff_cold, where the stage 1 release comes only 20 ns before the output release (section Enable time over mismatch below).
 
 Quiescent current
 -----------------
@@ -92,17 +98,17 @@ The current is read at the VSS pin, so it counts IBIAS and every part of the blo
      - 1.198
      - 1.353
      - 1.526
-     - 1.375 to 1.746
+     - 1.370 to 1.721
    * - bias lines and the IBIAS reference mirrors
-     - 0.101
-     - 0.114
-     - 0.129
-     - 0.122 to 0.138
+     - 0.086
+     - 0.097
+     - 0.109
+     - 0.098 to 0.118
    * - common-mode amplifiers
      - 0.034
      - 0.039
      - 0.044
-     - 0.041 to 0.047
+     - 0.041 to 0.048
    * - VREF divider and VREFB buffer
      - 0.007
      - 0.009
@@ -114,22 +120,22 @@ The current is read at the VSS pin, so it counts IBIAS and every part of the blo
      - 0.011
      - 0.011
    * - EN logic and precharge, static
-     - 0.00002
+     - 0.00004
      - 0.000002
      - 0.000002
      - 0.000002
    * - total at the VSS pin
-     - 1.350
-     - 1.525
-     - 1.721
-     - 1.534 to 1.955
+     - 1.334
+     - 1.508
+     - 1.701
+     - 1.535 to 1.909
 
-Everything but the signal path draws 0.195 mA at ff_cold, within the plan's 0.2 mA. The worst of 30 samples at ff_cold is 1.955 mA, which meets the 2 mA limit but misses the 1.9 mA target. Its spread (sigma 0.108 mA) comes from the signal path, because the stage currents follow the replica mirrors, and each replica is a few fingers against the main device's 60 to 80. A first version with 17 units on the output lines reached 2.019 mA at ff_cold, over the limit, so both output lines were cut to 16 units, which costs about 0.3 dB of gain. The locked row holds 30 samples at tt, 1.68 mA at worst in ``signoff run signoff/predriver.toml`` on 2026-12-23, and the project's row ``iq_corners`` holds the limit at every corner without mismatch (1.72 mA at ff_cold in the same run).
+Everything but the signal path draws 0.175 mA at ff_cold, within the plan's 0.2 mA; the bias lines draw 20 uA less than before the change of the enable scheme, which removed each line's second follower. The worst of 30 samples at ff_cold is 1.909 mA, which meets the 2 mA limit and misses the 1.9 mA target by 9 uA (1.955 mA before the change). Its spread (sigma 0.089 mA) comes from the signal path, because the stage currents follow the replica mirrors, and each replica is a few fingers against the main device's 60 to 80. A first version with 17 units on the output lines reached 2.019 mA at ff_cold, over the limit, so both output lines were cut to 16 units, which costs about 0.3 dB of gain. The locked row holds 30 samples at tt, 1.66 mA at worst in ``signoff run signoff/predriver.toml`` on 2026-12-23 (started 08:31 UTC), and the project's row ``iq_corners`` holds the limit at every corner without mismatch (1.70 mA at ff_cold in the same run). The figures of this section come from the commands above, run on 2026-12-23 after the change.
 
 Gain
 ----
 
-The figures without mismatch and the 30 samples at tt come from ``signoff run signoff/predriver.toml`` on 2026-12-23 (rows ``gain_corners`` and ``gain_db``), and the 30 samples at ss_hot from ``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30``. The gain falls to its least at ss_hot, so ff_cold was not run with mismatch.
+The figures without mismatch and the 30 samples at tt come from ``signoff run signoff/predriver.toml`` on 2026-12-23, started 08:31 UTC (rows ``gain_corners`` and ``gain_db``), and the 30 samples at ss_hot from ``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30``. The gain falls to its least at ss_hot; ff_cold was run with mismatch by the same command.
 
 .. list-table::
    :header-rows: 1
@@ -139,20 +145,20 @@ The figures without mismatch and the 30 samples at tt come from ``signoff run si
      - tt
      - ff_cold
    * - gain, no mismatch
-     - 7.59 dB
-     - 12.10 dB
-     - 15.69 dB
+     - 7.54 dB
+     - 12.03 dB
+     - 15.61 dB
    * - gain, 30 samples
-     - 7.07 to 8.24 dB (sigma 0.32 dB)
-     - 11.49 to 12.88 dB
-     - not run
+     - 6.79 to 8.17 dB (sigma 0.32 dB)
+     - 11.13 to 12.82 dB
+     - 14.59 to 16.54 dB
 
-The worst of 30 samples at ss_hot, 7.07 dB (``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30``), meets the 6 dB limit and misses the 8 dB target of the plan by 0.9 dB. The correction device at the stage 1 outputs costs about 0.7 dB of it by estimate, because its drain resistance (near 54 kohm at 60 uA and L = 0.40 um) loads the stage 1 output, whose load is 4.8 kohm at 100 MHz. The cut of the output lines to 16 units costs 0.3 dB (7.90 dB at ss_hot with 17 units, from the same command without samples).
+The worst of 30 samples at ss_hot, 6.79 dB (``signoff sim signoff/predriver.toml ac --schematic --corner ss_hot --samples 30``), meets the 6 dB limit and misses the 8 dB target of the plan by 1.2 dB. It was 7.07 dB before the change of the enable scheme; the 3 kohm stage 1 gate resistors take 0.05 dB without mismatch and the rest comes with the mismatch samples, which the kit draws anew for the changed instances. The correction device at the stage 1 outputs costs about 0.7 dB of it by estimate, because its drain resistance (near 54 kohm at 60 uA and L = 0.40 um) loads the stage 1 output, whose load is 4.8 kohm at 100 MHz. The cut of the output lines to 16 units costs 0.3 dB (7.90 dB at ss_hot with 17 units, from the same command without samples).
 
 Stage 1 offset against its swing
 --------------------------------
 
-The parts bench prints the differential DC offset between the two stage 1 outputs, and the stage 1 swing that an output of +3 dBm (0.632 V differential peak) needs, from the ratio of the stage 1 and output amplitudes at 100 MHz.
+The parts bench prints the differential DC offset between the two stage 1 outputs, and the stage 1 swing that an output of +3 dBm (0.632 V differential peak) needs, from the ratio of the stage 1 and output amplitudes at 100 MHz. The figures below come from ``signoff sim signoff/predriver.toml parts --schematic --corner ss_hot,ff_cold --samples 30``, run on 2026-12-23 after the change of the enable scheme.
 
 .. list-table::
    :header-rows: 1
@@ -162,20 +168,20 @@ The parts bench prints the differential DC offset between the two stage 1 output
      - stage 1 swing at +3 dBm out
      - a third of the swing
    * - ss_hot
-     - 112 mV (sigma 43 mV)
-     - 2.12 V differential
-     - 0.71 V
+     - 111 mV (sigma 36 mV)
+     - 2.22 V differential
+     - 0.74 V
    * - ff_cold
-     - 260 mV (sigma 103 mV)
-     - 1.13 V differential
-     - 0.38 V
+     - 243 mV (sigma 87 mV)
+     - 1.21 V differential
+     - 0.40 V
 
 The offset stays under a third of the swing at both corners. The ratio is a small-signal figure; the p1db bench does not record the stage 1 swing yet, so the swing at P1dB itself is not shown.
 
 Enable time
 -----------
 
-The enable bench steps EN and IBIAS together at 100 ns, from the DC point with EN low, and compares the output amplitude at 100 MHz period by period with a copy of the block held enabled in the same deck (``pegab.rf.measure enable``). ``signoff run signoff/predriver.toml`` on 2026-12-23 gives 134.5 ns at tt, 170.1 ns at ss_hot and 104.9 ns at ff_cold, each under the 200 ns limit.
+The enable bench steps EN and IBIAS together at 100 ns, from the DC point with EN low, and compares the output amplitude at 100 MHz period by period with a copy of the block held enabled in the same deck (``pegab.rf.measure enable``). ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives 146.8 ns at tt, 174.6 ns at ss_hot and 104.8 ns at ff_cold, each under the 200 ns limit.
 
 The enable time splits into the windows of the one-shot and the charge each window moves, estimated as charge over current at ss_hot with IBIAS at 9 uA. The node times come from ``python blocks/predriver/study.py --corner ss_hot``, which runs the enable bench without the tone and prints, for each node, when it stays within 5 mV and 1 mV of the copy held enabled, and where each window ends.
 
@@ -187,27 +193,27 @@ The enable time splits into the windows of the one-shot and the charge each wind
      - Simulated, within 5 mV
    * - VNB, the NMOS mirror reference (about 0.23 pF to 0.78 V from 9 uA)
      - 20 ns
-     - 30 ns
+     - 29 ns
    * - VPB, the PMOS mirror reference (about 0.27 pF to 0.86 V from 9 uA)
      - 26 ns
-     - 49 ns
+     - 176 ns, because the release of the drivers at the end of PB kicks it
    * - bias lines (replica drain D and the followers)
      - about 12 ns after the references
-     - 163 to 173 ns, because the lines follow VREF, which settles with the 400 kohm divider
+     - 174 to 188 ns, because the lines follow VREF, which settles with the 400 kohm divider, and take the drivers' release
    * - stage 1 outputs, precharged to VDD/2 from VDD (about 44 pF over 1.5 V from the 600 ohm divider, about 2.5 mA)
      - 26 ns, inside the PX window, which ends at 129 ns
-     - not within 5 mV at 500 ns: XP and XN are 5.9 mV from the copy held enabled
+     - within 5 mV from 389 ns; XP and XN are 2.4 mV from the copy held enabled at 500 ns
    * - the stage 1 common-mode loop after PX (X node time constant over the loop gain)
      - about 34 ns, inside the PK window, which ends at 155 ns
      - the same row; the loop's DC gain is 8 to 9 dB, so it removes about 70 % of a common-mode error (case R3.3 of the design review)
    * - the output gates, slewed by their precharge drivers into about 22 pF (both sides' gates and 10 pF couplings), 0.72 V for G2N and 0.66 V for G2P; the drivers' tails mirror the pulse bias, about 0.14 mA in each 15 kohm-fed diode, by 6 (NMOS gates) and 3 (PMOS gates)
      - 19 ns (NMOS) and 35 ns (PMOS)
-     - not within 5 mV at 500 ns: G2N and G2P are 19 and 21 mV from the copy held enabled
+     - not within 5 mV at 500 ns: G2N and G2P are 6.9 and 9.5 mV from the copy held enabled
    * - the last window (PB), then the output settling
      - PB ends at 163 ns
-     - 170.1 ns, the enable time
+     - 174.6 ns, the enable time
 
-The output gates do not reach their lines within the precharge window, and the output common-mode loop, whose correction gate VC2 is 559 mV from the copy held enabled at 500 ns in the same run, holds the output common mode with its correction device off. The enable time passes without mismatch because the output amplitude is within 0.5 dB of the held copy while these nodes are still away from it. The charge-over-current estimate of the output gates counts the slew of the drivers' tails only. A run with the signals of one sample written out (seed 6 at ss_hot, below) shows the gates settling after the slew with a time constant near 40 ns, while the stage 1 outputs, which the couplings tie to the gates, still move under the clamp; the estimate does not count either.
+The output gates do not reach their lines within the precharge window, and the output common-mode loop, whose correction gate VC2 is 49 mV from the copy held enabled at 500 ns in the same run (559 mV before the change of the enable scheme), is still settling. The enable time passes without mismatch because the output amplitude is within 0.5 dB of the held copy while these nodes are still away from it. The charge-over-current estimate of the output gates counts the slew of the drivers' tails only. A run of the design before the change, with the signals of one sample written out (seed 6 at ss_hot, below), showed the gates settling after the slew with a time constant near 40 ns while the stage 1 outputs, which the couplings tie to the gates, still moved under the clamp; the estimate counts neither.
 
 Enable time over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -223,28 +229,34 @@ The kit draws the mismatch of every device instance apart, so a copy held enable
      - not settled at 1.5 us
      - median of those with a figure
      - worst with a figure
-   * - ss_hot
+   * - ss_hot, before the change
      - 7
      - 16
      - 7
      - 333 ns
      - 1010 ns
-   * - ff_cold
+   * - ff_cold, before the change
      - 8
      - 9
      - 13
      - 203 ns
      - 802 ns
+   * - ss_hot
+     - 24
+     - 6
+     - 0
+     - 174 ns
+     - 823 ns
+   * - ff_cold
+     - 9
+     - 21
+     - 0
+     - 344 ns
+     - 645 ns
 
-This misses the budget badly: without mismatch the block enables in 170 ns at ss_hot, and with it most samples take 300 ns to over 1 us, or still move by more than 0.05 dB over the last ten periods at 1.5 us. The miss is listed as ``pegab:miss:enable-mismatch``, and the study's finding in the design review names it.
+The rows marked before the change are the design as it stood before the change of the enable scheme described in section Enable, from the same command; the other rows are the block as it is now, whose seeds 1 to 30 were run in four parts side by side with the script's own deck and measurement. The change brings ss_hot from 23 to 6 of 30 samples over the limit or unsettled, and ff_cold from 22 to 21 of 30. The block still misses the budget over mismatch, most at ff_cold. The miss stays listed as ``pegab:miss:enable-mismatch``, and the study's finding in the design review names it.
 
-One failing sample at ss_hot was run again with its inner signals written out (seed 6, a copy of the deck that ``study.py`` writes, with the gate errors against their lines, both loops' correction gates and the output common mode added). It shows three causes that add up:
-
-- The output gates' precharge has not finished when the drivers let go: their error from the line is 94 mV at 100 ns after EN and 20 mV at 140 ns, and the window ends at 163 ns.
-- When the stage 1 clamp opens at 155 ns, the stage 1 differential offset of that sample (27 mV at the end, 54 mV in its first periods) reaches the output gates through the 10 pF couplings once the drivers let go. The gates then recover only through their 30 kohm bias resistors and the slow drift of the stage 1 offset itself, which follows the stage 1 gates back to their lines with a time constant of several hundred ns.
-- The output common-mode loop can only add pull-up current (0 to about 140 uA a side), so a gate error near 10 mV takes it out of its range. In seed 6 the output common mode sits near 2.9 V, with the correction device off, until about 1 us after EN.
-
-Four changes were tried on copies of the block, each over the first 6 mismatch samples with the same study script (the kit draws each instance's mismatch apart, so a seed is a different sample once devices are added or removed):
+Nine changes were tried on copies of the block, each over the first 6 mismatch samples with the same study script. The kit draws each instance's mismatch apart, so a seed is a different sample once devices are added or removed, and 6 samples separate two changes only roughly.
 
 .. list-table::
    :header-rows: 1
@@ -253,29 +265,59 @@ Four changes were tried on copies of the block, each over the first 6 mismatch s
      - ss_hot, 6 samples: worst, median, over 200 ns
      - ff_cold, 6 samples
      - What else it changed
-   * - line followers and their current sources four times larger in area, so that the copy that feeds each driver matches the line better
+   * - (1) line followers and their current sources four times larger in area, so that the copy that feeds each driver matches the line better
      - 768, 551 ns, 5 of 6
      - not run
      - the lines start more slowly: 548 ns without mismatch at ss_hot on the study's deck
-   * - stage 1 gate bias resistors of 3 kohm instead of 30 kohm, released by a window of their own at the end of PX, before the output gates; stronger X precharge switches; the output gates' drivers doubled
+   * - (2) stage 1 gate bias resistors of 3 kohm instead of 30 kohm, released by a window of their own at the end of PX, before the output gates; stronger X precharge switches; the output gates' drivers doubled
      - no figure for the one sample run (seed 6): the output common mode fell to VSS and had not settled at 1.5 us
      - not run
      - 174.5 ns without mismatch at ss_hot
-   * - the second attempt, with each driver following its line directly, the copy followers removed
+   * - (3) the second attempt, with each driver following its line directly, the copy followers removed
      - 669, 325 ns, 4 of 6
      - 639, 163 ns, 2 of 6
      - 175.8 ns without mismatch at ss_hot
-   * - the third attempt, with all four drivers doubled and the X precharge switches at 16 PMOS and 10 NMOS fingers
+   * - (4) the third attempt, with all four drivers doubled and the X precharge switches at 16 PMOS and 10 NMOS fingers
      - 239, 174 ns, 1 of 6
      - 600, 267 ns, 3 of 6
      - without mismatch 174.6, 146.8 and 104.8 ns; quiescent current 1.909 mA at worst of 30 at ff_cold; gain 6.79 dB at worst of 30 at ss_hot; power-down 0.448 uA at ff, 3.6 V, 125 C; phase margins 131 to 136 and 81 to 101 degrees
+   * - (5) the stage 1 PMOS biased from its own drain through 200 kohm, so that it is a diode at DC and the stage 1 offset falls to a few mV; the P1 line, the stage 1 loop and the tap clamp removed, X precharged near 0.77 VDD
+     - 718, 610 ns, 5 of 6
+     - 447, 360 ns, 4 of 6
+     - gain 8.74 dB at ss_hot, 8.24 dB at worst of 30; quiescent current 1.908 mA at ff_cold and 2.32 mA at worst of 30, because the N1 replica's drain sits about 1 V under X; X still moves 20 to 46 mV after 200 ns, as the loop through 200 kohm and the gate's 11 pF is slow
+   * - (6) the stage 1 PMOS biased from a divider between its drain and VDD (229 and 171 kohm), so that X sits near VDD/2, with a driver that follows a copy of the divider while PB is high
+     - not run: without mismatch at ss_hot the gate's precharge ends 13 mV off and X falls 180 mV after the release before the slow loop brings it back
+     - not run
+     - with a 100 kohm divider and no driver the gate cannot leave VDD within the window, and at ss_hot X collapses when the output drivers let go
+   * - (7) the fourth attempt with the X clamp ending with HOLD
+     - not run
+     - 865, 568 ns, 5 of 6
+     -
+   * - (8) the fourth attempt with the tap clamp ending with the X clamp
+     - not run
+     - 607, 260 ns, 3 of 6
+     -
+   * - (9) the fourth attempt with the two middle delays made of mirror current into a capacitor, so that the windows keep their ss_hot length at every corner, and twice the output loop's range (CMFB tail 28 units, PMOS output line 14 units)
+     - 443, 180 ns, 2 of 6
+     - 534, 472 ns, 6 of 6
+     - the wider loop alone gives ff_cold 4 of 6 over, worst 333 ns, and costs 0.27 dB of gain at ss_hot (6.52 dB at worst of 30)
 
-The last attempt halves the median at ss_hot and keeps every row, but it still misses at ff_cold, where the stage 1 gates are released only 21 ns before the output gates, the release kicks the lines (line N2 by 41 mV), and the stage 1 common mode is still 60 to 106 mV from its end when the output gates are released. It changes the architecture (a new window, no copy followers) and is not adopted until it has been reviewed; its next steps are a delay stage of its own for the stage 1 release, driver inputs kept off the lines at the release, and an output common-mode correction with range in both directions. These runs were made on copies of the block with the same commands; their figures are over 6 samples, not 30. The locked enable row holds the block without mismatch, and the row is met there at all three corners.
+The fourth attempt is the change that was adopted, after the fourth review (cases R4.1 to R4.3 of the design review). Its items D and E, the mirror-current delays and the wider output loop, were left out, because their 6-sample runs did not help and E costs gain.
+
+What remains at ff_cold shows in its run without mismatch (``python blocks/predriver/study.py --corner ff_cold``). The stage 1 gates are released onto 3 kohm only 20 ns before the output gates and settle with a time constant near 45 ns, so when the output drivers let go the stage 1 outputs are still 33 mV above their end and moving at about 2 mV/ns. No longer loaded by 20 pF of held couplings, they jump by another 33 mV within a nanosecond and drag both output gates with them. As they settle back over about 150 ns, they leave both output gates below their lines (19.5 and 11.5 mV at 200 ns after EN), which the gates lose only through their 30 kohm resistors. With both gates low the NMOS output devices carry less and the PMOS devices more, so the output common mode rises, and the output loop, which can only add pull-up current, cannot hold it: its correction gate is still 191 mV from the copy held enabled at 500 ns. A mend needs either the stage 1 outputs settled before the output release at every corner, which takes windows that do not shrink at ff_cold, or an output common-mode correction with range in both directions. Attempts 8 and 9 tried each in a first form only.
+
+The run of the design before the change, below, shows the same causes in another form.
+
+One failing sample at ss_hot was run again with its inner signals written out (seed 6, a copy of the deck that ``study.py`` writes, with the gate errors against their lines, both loops' correction gates and the output common mode added). It shows three causes that add up:
+
+- The output gates' precharge has not finished when the drivers let go: their error from the line is 94 mV at 100 ns after EN and 20 mV at 140 ns, and the window ends at 163 ns.
+- When the stage 1 clamp opens at 155 ns, the stage 1 differential offset of that sample (27 mV at the end, 54 mV in its first periods) reaches the output gates through the 10 pF couplings once the drivers let go. The gates then recover only through their 30 kohm bias resistors and the slow drift of the stage 1 offset itself, which follows the stage 1 gates back to their lines with a time constant of several hundred ns.
+- The output common-mode loop can only add pull-up current (0 to about 140 uA a side), so a gate error near 10 mV takes it out of its range. In seed 6 the output common mode sits near 2.9 V, with the correction device off, until about 1 us after EN.
 
 Crossings
 ---------
 
-The specification's corners put the process and the temperature at opposite ends. The crossings run the process at the other end of the temperature or the supply, or with the passives of the other corner, each with the IBIAS of the nearer corner: ``signoff/predriver_crossings.toml`` defines them, and ``signoff sim signoff/predriver_crossings.toml dc ac enable --schematic --corner ss_cold,ff_hot_3v0,ff_hot_3v6,ss_bcs,ff_wcs -j 2`` ran the dc, ac and enable benches on 2026-12-23, and the same command with ``p1db -j 3`` the p1db bench (``make crossings`` runs all four). The quiescent current and the gain come with 30 mismatch samples at each crossing, as their rows ask; the power-down row runs each crossing at -40, 27 and 125 C.
+The specification's corners put the process and the temperature at opposite ends. The crossings run the process at the other end of the temperature or the supply, or with the passives of the other corner, each with the IBIAS of the nearer corner. ``signoff/predriver_crossings.toml`` defines them, and ``make crossings`` runs the dc, ac, enable and p1db benches there. After the change of the enable scheme, ``signoff sim signoff/predriver_crossings.toml dc ac enable --schematic --corner ss_cold,ff_hot_3v0,ff_hot_3v6,ss_bcs,ff_wcs -j 3`` ran the dc, ac and enable benches on 2026-12-23. The p1db bench was not run again after the change: its column holds the run of the design before it (the same command with ``p1db -j 3``, 2026-12-23). The change touches the stage 1 gate resistors and the precharge, which leave the 100 MHz signal path within 0.1 dB of gain, but no run shows its P1dB there. The quiescent current and the gain come with 30 mismatch samples at each crossing, as their rows ask; the power-down row runs each crossing at -40, 27 and 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -285,46 +327,46 @@ The specification's corners put the process and the temperature at opposite ends
      - Power-down, worst
      - Gain, nominal and worst of 30
      - Enable time
-     - P1dB
+     - P1dB, before the change
    * - ss_cold: ss, 3.0 V, -40 C, wcs, 9 uA
-     - 1.332 mA, 1.494 mA
-     - 0.027 uA (125 C)
-     - 13.54 dB, 12.76 dB
-     - not settled: the last period ends 0.216 dB from the held copy at 1 us
+     - 1.316 mA, 1.480 mA
+     - 0.044 uA (125 C)
+     - 13.48 dB, 12.39 dB
+     - 194.0 ns
      - not measured: the bias at the -4 dBm level still moves the output by 0.055 dB over its last ten periods, past the 0.05 dB check; read with a 0.2 dB check, +15.4 dBm
    * - ff_hot_3v0: ff, 3.0 V, 125 C, bcs, 11 uA
-     - 1.672 mA, 1.810 mA
-     - 0.256 uA (125 C)
-     - 9.00 dB, 8.51 dB
-     - 329.3 ns
+     - 1.653 mA, 1.777 mA
+     - 0.386 uA (125 C)
+     - 8.95 dB, 8.20 dB
+     - 114.9 ns
      - +15.53 dBm, PAE 47.5 %
    * - ff_hot_3v6: ff, 3.6 V, 125 C, bcs, 11 uA
-     - 1.707 mA, 1.849 mA
-     - 0.303 uA (125 C)
-     - 9.47 dB, 8.98 dB
-     - 361.3 ns
+     - 1.688 mA, 1.815 mA
+     - 0.448 uA (125 C)
+     - 9.41 dB, 8.67 dB
+     - 115.0 ns
      - +17.65 dBm, PAE 49.9 %
    * - ss_bcs: ss, 3.0 V, 125 C, bcs, 9 uA
-     - 1.351 mA, 1.453 mA
-     - 0.027 uA (125 C)
-     - 6.47 dB, 5.95 dB
-     - not settled: 0.196 dB from the held copy at 1 us
+     - 1.335 mA, 1.436 mA
+     - 0.044 uA (125 C)
+     - 6.43 dB, 5.68 dB
+     - 131.9 ns
      - +14.48 dBm, PAE 36.9 %
    * - ff_wcs: ff, 3.6 V, -40 C, wcs, 11 uA
-     - 1.720 mA, 1.947 mA
-     - 0.303 uA (125 C)
-     - 16.83 dB, 16.12 dB
-     - 154.1 ns
+     - 1.701 mA, 1.909 mA
+     - 0.448 uA (125 C)
+     - 16.75 dB, 15.73 dB
+     - 154.2 ns
      - +18.35 dBm, PAE 62.6 %
 
-The crossings find misses that the three corners do not:
+What the crossings show:
 
-- The enable time misses at four of the five crossings, without mismatch: 329 and 361 ns at ff and 125 C, and not settled within the 1 us window at ss and -40 C or with bcs passives at ss and 125 C (the last period 0.22 and 0.20 dB from the held copy). These runs were not probed; the causes found in the mismatch runs, the output gates released while the stage 1 common mode still moves and the one-sided output loop out of range, are the likely ones. The enable time is met without mismatch at the three corners only, so the row's pass there says little about these conditions.
-- The gain with ss process, 125 C and bcs passives is 6.47 dB without mismatch and 5.95 dB at worst of 30 samples, 0.05 dB under the limit. The gain at ss_hot with wcs passives is 7.59 dB, so the passives alone move it by 1.1 dB; which of the rppd loads and the cmim couplings moves it most was not separated by a run.
-- The output P1dB clears its limit by more than 11 dB wherever it was measured, and the PAE its stretch row; at ss and -40 C the measurement refuses the sweep, because one level's bias has not settled within its 500 ns hold, so the figure there is not taken (``pegab:crossings``).
-- The quiescent current stays under the limit at every crossing (1.947 mA at worst of 30, ff with wcs passives), and so does the power-down current (0.303 uA at ff, 3.6 V and 125 C).
+- The enable time now meets the limit at all five crossings without mismatch, the worst 194.0 ns at ss and -40 C. Before the change it missed at four of them (329 and 361 ns at ff and 125 C, not settled within 1 us at ss and -40 C and with bcs passives at ss and 125 C). Mismatch was not run at the crossings.
+- The gain with ss process, 125 C and bcs passives misses the limit: 6.43 dB without mismatch and 5.68 dB at worst of 30 samples, 2 of the 30 under 6 dB (5.95 dB at worst before the change). The gain at ss_hot with wcs passives is 7.54 dB, so the passives alone move it by 1.1 dB; which of the rppd loads and the cmim couplings moves it most was not separated by a run.
+- The output P1dB cleared its limit by more than 11 dB wherever it was measured before the change, and the PAE its stretch row; at ss and -40 C the measurement refused the sweep, because one level's bias had not settled within its 500 ns hold.
+- The quiescent current stays under the limit at every crossing (1.909 mA at worst of 30, ff with wcs passives), and so does the power-down current (0.448 uA at ff, 3.6 V and 125 C).
 
-None of these is mended yet. They are listed in ``signoff/pending`` as ``pegab:crossings`` with their figures, and the crossings stay in ``signoff/predriver_crossings.toml`` so that each change of the circuit can be run there again with ``make crossings``.
+The gain miss at ss with bcs passives, the P1dB at ss and -40 C, and the p1db runs after the change are listed in ``signoff/pending`` as ``pegab:crossings``, and the crossings stay in ``signoff/predriver_crossings.toml`` so that each change of the circuit can be run there again with ``make crossings``.
 
 Large signals
 -------------
@@ -334,58 +376,58 @@ The p1db bench (``benches/predriver_p1db.sch``) drives the block from a 100 ohm 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, ``signoff run signoff/predriver.toml`` on 2026-12-23, started 04:27 UTC
+   * - Figure, ``signoff run signoff/predriver.toml`` on 2026-12-23, started 08:31 UTC
      - ss_hot
      - tt
      - ff_cold
    * - small-signal gain of the sweep (ac bench)
-     - 7.60 dB (7.59 dB)
-     - 12.10 dB (12.10 dB)
-     - 15.69 dB (15.69 dB)
+     - 7.55 dB (7.54 dB)
+     - 12.04 dB (12.03 dB)
+     - 15.61 dB (15.61 dB)
    * - largest gain, and the output power there
-     - 14.41 dB at +12.3 dBm
-     - 18.49 dB at +14.3 dBm
-     - 21.36 dB at +17.2 dBm
+     - 14.48 dB at +12.3 dBm
+     - 18.50 dB at +14.3 dBm
+     - 21.34 dB at +17.1 dBm
    * - output P1dB (limit at least +3 dBm)
-     - +14.53 dBm
-     - +16.75 dBm
-     - +18.34 dBm
+     - +14.55 dBm
+     - +16.78 dBm
+     - +18.35 dBm
    * - input P1dB
-     - +7.93 dBm
-     - +5.65 dBm
-     - +3.65 dBm
+     - +8.00 dBm
+     - +5.74 dBm
+     - +3.74 dBm
    * - Pdc at P1dB
-     - 54.6 mW
-     - 78.2 mW
-     - 106.4 mW
+     - 54.8 mW
+     - 78.6 mW
+     - 106.7 mW
    * - drain efficiency at P1dB
      - 52.0 %
      - 60.6 %
-     - 64.2 %
+     - 64.1 %
    * - PAE at P1dB (stretch, at least 20 %)
-     - 40.6 %
-     - 55.9 %
-     - 62.0 %
+     - 40.5 %
+     - 55.8 %
+     - 61.9 %
    * - output common mode at the smallest level, and its lowest, with the output power there
-     - 1.55 V; 0.91 V at +1.0 dBm
-     - 1.71 V; 0.67 V at +0.2 dBm
-     - 1.88 V; 0.56 V at +1.0 dBm
+     - 1.55 V; 0.92 V at +0.9 dBm
+     - 1.71 V; 0.67 V at +0.1 dBm
+     - 1.88 V; 0.56 V at +0.8 dBm
 
-The stage expands by 5.7 to 6.8 dB before it compresses, more than the 3 to 5 dB the plan expected, because the output devices sit at 0.36 mA against a crest of about 6.3 mA. Measured from the small-signal gain, the 1 dB point then lies in saturation, where the output swings close to the rails, so the output P1dB clears the +3 dBm limit by 11.5 dB at ss_hot and the PAE clears the 20 % stretch row at every corner.
+The stage expands by 5.7 to 6.9 dB before it compresses, more than the 3 to 5 dB the plan expected, because the output devices sit at 0.36 mA against a crest of about 6.3 mA. Measured from the small-signal gain, the 1 dB point then lies in saturation, where the output swings close to the rails, so the output P1dB clears the +3 dBm limit by 11.5 dB at ss_hot and the PAE clears the 20 % stretch row at every corner.
 
 The output common-mode loop leaves its range under drive (finding 19 of the design review). As the drive rises, the average current of the NMOS output devices grows faster than that of the PMOS devices, and the loop, whose correction device can only add pull-up current (0 to about 140 uA a side), runs out: the output common mode falls by 0.6 to 1.3 V between -10 and +10 dBm of output, and comes back near saturation, where the PMOS devices take over. This leaves less swing on the low side. It does not set the two-tone products: raising the lowest output common mode by 0.3 V (the first change below) left IM3 where it was. Two changes were tried on copies of the block at tt and not kept:
 
 - PMOS output devices 20 % wider (96 fingers and a 6-finger replica, the same quiescent current), so that both devices have the same slope: the lowest output common mode rose from 0.69 to 0.98 V (both from the first version of the p1db bench, one sweep of 1 dB steps held 300 ns each), still out of range, and near saturation it rose above the held value, 1.91 V against 1.71 V, where the loop cannot pull it down. The gain fell to 11.80 dB and IM3 did not move (-19.60 dBc).
 - A slow trim of the output PMOS line from the common-mode amplifier's other branch (a 4-finger PMOS copy of that branch fed into the line's replica node), which widens the range without quiescent current: the enable bench no longer settled within 1 us at tt, ss_hot or ff_cold (0.17 to 0.20 dB from the held copy at the end of the window), and the p1db bench's fifth level still drifted by 0.062 dB, so the trim's slow pole shows in every transient.
 
-The loop's range under drive stays open (``pegab:output_cm_drive``). The common-mode loop's phase margin at the largest level is not measured: the loop bench is an ac analysis about the DC point, and no bench measures the loop at a large-signal operating point yet (``pegab:cmfb_pm_drive``).
+The loop's range under drive stays open (``pegab:output_cm_drive``). The cmdrive bench measures the output loop at the largest level of the p1db bench, +20 dBm. Its figures below come from ``signoff sim signoff/predriver.toml cmdrive --schematic --corner tt,ss_hot,ff_cold -j 3`` on 2026-12-23, run on the design before the change of the enable scheme, which the change leaves alone at the operating point with EN high apart from the 3 kohm stage 1 gate resistors. At that level the output has come back to 1.53, 1.70 and 1.86 V at ss_hot, tt and ff_cold. It runs Tian's method as two transients about that operating point, with test tones on a 1 MHz grid (``doc/measurement.rst``). There the loop gain never reaches unity between 1 and 79 MHz. Its peak is -25.0 dB at ss_hot and -27.0 dB at ff_cold, both at 1 MHz, and -44.7 dB at tt, where the phases of the tones scatter. Gains this far below unity are not resolved: with three times the tone amplitude at ss_hot the peak reads -31.1 dB, so only the bound holds, a loop gain at least 25 dB below unity at every tone and corner. With the output swinging between the rails, a change at V2D moves the output common mode at tt about 20 times less than with no drive, and the loop gain as a whole falls by more than 50 dB, so the loop has no phase margin to give at this level and the row ``cmfb_drive_pm`` stays unmet (``pegab:cmfb_pm_drive``). Run with no drive, the same bench gives 131.24 degrees at 6.335 MHz at tt, against 131.26 degrees at 6.338 MHz from the ac bench.
 
 Two tones
 ~~~~~~~~~
 
 The twotone bench drives 95 and 105 MHz at equal levels and repeats the run, four times, correcting the drive along the slope of the last two runs, until each tone is within 0.5 dB of 0 dBm at the output; ``pegab.rf.measure twotone`` then reads the IM3 products on both sides and keeps the worse.
 
-``signoff run signoff/predriver.toml`` on 2026-12-23 (started 04:27 UTC) gives -18.86 dBc at ss_hot, -19.68 dBc at tt and -21.50 dBc at ff_cold, against the stretch row's -35 dBc; at tt the tones came to +0.23 and -0.23 dBm.
+``signoff run signoff/predriver.toml`` on 2026-12-23 (started 08:31 UTC) gives -18.90 dBc at ss_hot, -19.73 dBc at tt and -21.55 dBc at ff_cold, against the stretch row's -35 dBc; at tt the tones came to +0.23 and -0.23 dBm.
 
 The products come from the expansion. With two tones of 0 dBm each, the envelope peaks at +6 dBm, and at 0 dBm of single-tone output the gain has already risen by 2.3 dB at tt (p1db bench, level -8 dBm). For a cubic stage, the ratio of an IM3 product to its tone is close to the relative change of the voltage gain at the tone's amplitude; -35 dBc allows about 1.8 %, or 0.15 dB, where this stage moves by 30 %. Flattening the gain that far needs the output devices biased near class A, several mA each against 0.36 mA now, which the 2 mA quiescent limit rules out. Three attempts were made on copies of the block at tt, each measured with the same bench:
 
@@ -405,12 +447,12 @@ The products come from the expansion. With two tones of 0 dBm each, the envelope
      - -21.65 dBc
      - 1.886 mA at tt, so about 2.1 mA at ff_cold, over the 2 mA limit
 
-None is kept, because each misses a binding row or gains only 2 dB of the 15 dB needed. The row stays printed as unmet, with -21.70 dBc as the best figure of the attempts and -19.68 dBc as the design's (``pegab:im3_stretch``).
+None is kept, because each misses a binding row or gains only 2 dB of the 15 dB needed. The row stays printed as unmet, with -21.70 dBc as the best figure of the attempts and -19.73 dBc as the design's at tt (``pegab:im3_stretch``).
 
 Run times and the CI budget
 ---------------------------
 
-``signoff run signoff/predriver.toml`` on 2026-12-23 took 28.9 minutes on 8 cores that it shared with five crossing runs of the p1db bench: 25.5 minutes for the specification table and 3.4 minutes for the two planted faults. The times of each bench's runs, read from the run folders of that run:
+``signoff run signoff/predriver.toml`` on 2026-12-23, started 04:27 UTC, took 28.9 minutes on 8 cores that it shared with five crossing runs of the p1db bench: 25.5 minutes for the specification table and 3.4 minutes for the two planted faults. The times of each bench's runs, read from the run folders of that run:
 
 .. list-table::
    :header-rows: 1
@@ -436,6 +478,8 @@ Run times and the CI budget
    * - twotone
      - 3 corners
      - 10.3 to 11.7 min
+
+The run started 08:31 UTC, on the changed enable scheme, took 50.5 minutes on 8 cores shared with about a dozen other simulations of the study: 43.3 minutes for the specification table and 7.3 for the faults. These times say little about CI, which has the cores to itself. The cmdrive bench came later and was timed on its own, three corners side by side on 8 cores shared with other runs: 14.4 to 15.5 minutes a corner, 13.0 minutes at tt alone. It stays under the p1db bench's time.
 
 The p1db bench sets the time of the whole run, since the corners run side by side. The clean-clone CI run before the large-signal benches took 12 minutes; the one with them took 32.5 minutes on 8 cores that it had to itself, 22.8 of them for the pre-driver's specification table and 3.4 for its faults.
 

@@ -1,6 +1,7 @@
 """Pre-driver testbenches"""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -48,6 +49,18 @@ TWO_TONE_WINDOW_S = 400e-9
 TWO_TONE_RUNS = 4
 TONE_OUTPUT_V = (2 * 100 * 1e-3) ** 0.5
 
+# output common-mode loop at the last p1db level, by Tian's method in two transients. The test
+# tones are odd whole MHz, so that no sum or difference of two lands on a third, and no two add up
+# to 100 MHz, so that the drive mixes no tone onto another. The window holds whole periods of
+# every tone and of 100 MHz.
+DRIVE_TONES_HZ = tuple(1e6 * tone for tone in (1, 3, 5, 7, 9, 11, 13, 15, 17, 19, 23, 27, 31, 37, 43, 53, 61, 71, 79))
+DRIVE_GRID_HZ = 1e6
+DRIVE_SETTLE_S = 1e-6
+DRIVE_WINDOW_S = 1e-6
+# each test tone comes to about 1 mV at V2D in either run
+DRIVE_TONE_V = 1e-3
+DRIVE_TONE_A = 0.3e-6
+
 
 def symbol_pins(symbol):
     """Pin centres of a generated symbol, by pin name"""
@@ -87,12 +100,12 @@ class Sheet:
         for (dx, dy), net in zip(TWO_PIN, (plus, minus)):
             self.label(x + dx, y + dy, net)
 
-    def behavioural(self, name, plus, minus, function):
+    def behavioural(self, name, plus, minus, function, var="V"):
         """A B-source of the bench (a source, never part of the block)"""
         x, y = -400 + 120 * (self.column % 12), 300 + 200 * (self.column // 12)
         self.column += 1
         function = function.replace('"', '\\"')
-        self.lines.append(f"C {{bsource.sym}} {x} {y} 0 0 {{name={name} VAR=V FUNC=\"{function}\" m=1}}")
+        self.lines.append(f"C {{bsource.sym}} {x} {y} 0 0 {{name={name} VAR={var} FUNC=\"{function}\" m=1}}")
         for (dx, dy), net in zip(TWO_PIN, (plus, minus)):
             self.label(x + dx, y + dy, net)
 
@@ -425,6 +438,74 @@ def loop_bench():
     return sheet.text()
 
 
+def multitone(tones, amplitude):
+    """Sum of equal tones with Schroeder's phases, which keep the crest of the sum low"""
+    count = len(tones)
+    terms = [f"sin(2 * pi * {tone:g} * time - {math.pi * index * (index - 1) / count:.6f})"
+             for index, tone in enumerate(tones, start=1)]
+    return f"{amplitude:g} * (" + " + ".join(terms) + ")"
+
+
+def window_record(name, vectors):
+    """Write the linearized window of the last transient, which starts at the settle time"""
+    return [f"linearize {' '.join(vectors)}", f"wrdata {name} {' '.join(vectors)}"]
+
+
+def drive_loop_bench():
+    """The output common-mode loop at the last p1db level: the opened copy driven from the p1db
+    source into the specification's load, with a multi-tone voltage in series at the break in one
+    transient and a multi-tone current into V2D in the other, beside the block under the same drive"""
+    sheet = Sheet("Pre-driver common-mode loop under drive: output loop gain and phase margin at the last p1db level")
+    supply(sheet)
+    level = SWEEP_LEVELS_DBM[-1]
+    stop = DRIVE_SETTLE_S + DRIVE_WINDOW_S
+    for tone in DRIVE_TONES_HZ + (TONE_HZ,):
+        if abs(tone * DRIVE_WINDOW_S - round(tone * DRIVE_WINDOW_S)) > 1e-9 or tone % DRIVE_GRID_HZ:
+            raise SystemExit(f"error: {tone:g} Hz does not fit whole periods in the {DRIVE_WINDOW_S:g} s window")
+    if STEP_S > 0.01 / TONE_HZ:
+        raise SystemExit(f"error: a step of {STEP_S:g} s is over a hundredth of the {TONE_HZ:g} Hz period")
+
+    # the p1db source, held at its last level from the DC point
+    side = amplitude(level)
+    plus, minus = (f"dc 0 sin(0 {sign * side:.6g} {TONE_HZ:g})" for sign in (1, -1))
+    nets = harness(sheet, "", "{vdd}", "{ibias}", plus, minus)
+
+    # stage 1 loop closed, output loop opened with both injections
+    sheet.two_pin("vsource.sym", "VI1", "v1d", "v1a", "dc 0")
+    sheet.two_pin("vsource.sym", "VKV", "kv", "0", "dc 1")
+    sheet.two_pin("vsource.sym", "VKI", "ki", "0", "dc 0")
+    sheet.behavioural("BV2", "v2d", "x2", "v(kv) * " + multitone(DRIVE_TONES_HZ, DRIVE_TONE_V))
+    sheet.two_pin("vsource.sym", "VI2", "x2", "v2a", "dc 0")
+    sheet.behavioural("BI2", "0", "j2", "v(ki) * " + multitone(DRIVE_TONES_HZ, DRIVE_TONE_A), var="I")
+    sheet.two_pin("vsource.sym", "VJ2", "j2", "v2d", "dc 0")
+    nets.update(V1A="v1a", V1D="v1d", V2A="v2a", V2D="v2d")
+    sheet.block("blocks/predriver/predriver_cmloop.sym", "DUT", 0, 0, nets)
+
+    # the block under the same drive; its output common mode must match the copy's
+    reference = harness(sheet, "r", "{vdd}", "{ibias}", plus, minus)
+    sheet.block("blocks/predriver/predriver.sym", "REF", 0, -300, reference)
+
+    # the voltage run, then the current run, each from the DC point
+    common = ["let vout = v(outp) - v(outn)", "let vcm = (v(outp) + v(outn)) / 2",
+              "let vcmr = (v(outpr) + v(outnr)) / 2", "let vd = v(v2d)", "let id = -i(vi2)"]
+    tran = f"tran {STEP_S:g} {stop:g} {DRIVE_SETTLE_S:g} {STEP_S:g}"
+    lines = [".control", "set wr_singlescale", "set wr_vecnames",
+             "save v(outp) v(outn) v(outpr) v(outnr) v(v2d) v(v2a) i(vi2) i(vj2)",
+             f"echo drive {level:g} dBm, tones on a {DRIVE_GRID_HZ:g} Hz grid",
+             tran, *common, "let vinj = v(v2d) - v(v2a)"]
+    lines += window_record("loop_voltage.dat", ("vout", "vcm", "vcmr", "vd", "id", "vinj"))
+    lines += ["let copy_offset_mv = 1000 * abs(mean(vcmr) - mean(vcm))", "print copy_offset_mv"]
+    lines += ["alter vkv dc = 0", "alter vki dc = 1", tran, *common, "let iinj = i(vj2)"]
+    lines += window_record("loop_current.dat", ("vout", "vcm", "vcmr", "vd", "id", "iinj"))
+
+    # the tone file
+    lines.append("echo # test tones in Hz, written by the bench > tones.txt")
+    lines += [f"echo {tone:.0f} >> tones.txt" for tone in DRIVE_TONES_HZ]
+    lines.append(".endc")
+    sheet.control(lines)
+    return sheet.text()
+
+
 def parts_bench():
     """Quiescent current by part, on a copy with a supply pin for each part, beside the block"""
     sheet = Sheet("Pre-driver quiescent current by part, and the stage 1 offset against its swing")
@@ -526,7 +607,7 @@ def twotone_bench():
 
 BENCHES = {"predriver_dc": dc_bench, "predriver_ac": ac_bench, "predriver_enable": enable_bench,
            "predriver_cmloop": loop_bench, "predriver_parts": parts_bench, "predriver_p1db": p1db_bench,
-           "predriver_twotone": twotone_bench}
+           "predriver_twotone": twotone_bench, "predriver_cmdrive": drive_loop_bench}
 
 
 def main(argv=None):

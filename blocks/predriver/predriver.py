@@ -24,11 +24,12 @@ DESIGN = dict(
     cm2_tail=14, cm2_diode=2,
     follower_units=4,
     load_ohms=7e3, sense1_ohms=50e3, sense2_ohms=10e3,
-    bias1_ohms=30e3, bias2_ohms=30e3,
+    bias1_ohms=3e3, bias2_ohms=30e3,
     coupling_pf=10.0, tap_pf=2.0,
     divider_ohms=400e3, precharge_ohms=600, pulse_bias_ohms=15e3,
-    driver_tail_n=96, driver_tail_p=48, driver_pair=20,
-    driver_load=dict(n1=200, n2=150, p=100),
+    driver_tail_n=192, driver_tail_p=96, driver_pair=40,
+    driver_load=dict(n1=400, n2=300, p=200),
+    precharge_switches=(16, 10),
     delays=((100e3, 0.36), (200e3, 0.54), (100e3, 0.29), (20e3, 0.36)),
 )
 
@@ -109,9 +110,8 @@ def pulse_bias():
 
 
 def line_n(name, units, finger, replica):
-    """NMOS bias line: replica held at the VREF drain voltage by a cascode, follower to G,
-    and a second follower GS that feeds the precharge driver"""
-    c = Cell(name, ["VDD", "VSS", "VNB", "VPB", "VREFB", "G", "GS", "EN", "ENB"])
+    """NMOS bias line: replica held at the VREF drain voltage by a cascode, follower to G"""
+    c = Cell(name, ["VDD", "VSS", "VNB", "VPB", "VREFB", "G", "EN", "ENB"])
     follow = DESIGN["follower_units"]
     c.p("MPI", "D", "VPB", "VDD", UNIT_P["w"], UNIT_P["l"], ng=units)
     c.p("MPC", "VC", "VPB", "VDD", UNIT_P["w"], UNIT_P["l"], ng=2)
@@ -120,21 +120,18 @@ def line_n(name, units, finger, replica):
     c.n("MR", "Y", "G", "VSS", finger, 0.45, ng=replica)
     c.n("MF", "VDD", "D", "G", 0.5, 4.0)
     c.n("MIF", "G", "VNB", "VSS", UNIT_N["w"], UNIT_N["l"], ng=follow)
-    c.n("MFS", "VDD", "D", "GS", 0.5, 4.0)
-    c.n("MIS", "GS", "VNB", "VSS", UNIT_N["w"], UNIT_N["l"], ng=follow)
     c.n("MCD", "VSS", "D", "VSS", 4.0, 4.0)
 
-    # power-down: D and VC low, so that neither follower conducts
+    # power-down: D and VC low, so that the follower does not conduct
     switch_n(c, "SDD", "D", "VSS", "ENB")
     switch_n(c, "SVC", "VC", "VSS", "ENB")
     switch_n(c, "SDG", "G", "VSS", "ENB")
-    switch_n(c, "SDS", "GS", "VSS", "ENB")
     return c
 
 
 def line_p(name, units, finger, replica):
     """PMOS bias line, the mirror image of line_n"""
-    c = Cell(name, ["VDD", "VSS", "VNB", "VPB", "VREFB", "G", "GS", "EN", "ENB"])
+    c = Cell(name, ["VDD", "VSS", "VNB", "VPB", "VREFB", "G", "EN", "ENB"])
     follow = DESIGN["follower_units"]
     c.n("MNI", "D", "VNB", "VSS", UNIT_N["w"], UNIT_N["l"], ng=units)
     c.n("MNC", "VC", "VNB", "VSS", UNIT_N["w"], UNIT_N["l"], ng=2)
@@ -143,15 +140,12 @@ def line_p(name, units, finger, replica):
     c.p("MR", "Y", "G", "VDD", finger, 0.4, ng=replica)
     c.p("MF", "VSS", "D", "G", 2.0, 2.5)
     c.p("MIF", "G", "VPB", "VDD", UNIT_P["w"], UNIT_P["l"], ng=follow)
-    c.p("MFS", "VSS", "D", "GS", 2.0, 2.5)
-    c.p("MIS", "GS", "VPB", "VDD", UNIT_P["w"], UNIT_P["l"], ng=follow)
     c.p("MCD", "VDD", "D", "VDD", 4.0, 4.0)
 
     # power-down: D and VC high
     switch_p(c, "SDD", "D", "VDD", "EN")
     switch_p(c, "SVC", "VC", "VDD", "EN")
     switch_p(c, "SDG", "G", "VDD", "EN")
-    switch_p(c, "SDS", "GS", "VDD", "EN")
     return c
 
 
@@ -189,10 +183,11 @@ def divider():
 def precharge_divider():
     c = Cell("pd_xpre", ["VDD", "VSS", "XPRE", "PX", "PXB"])
     length = rppd_length(DESIGN["precharge_ohms"], 2.0)
-    switch_p(c, "SPT", "VPT", "VDD", "PXB", ng=8)
+    top, bottom = DESIGN["precharge_switches"]
+    switch_p(c, "SPT", "VPT", "VDD", "PXB", ng=top)
     c.r("RPT", "VPT", "XPRE", 2.0, length)
     c.r("RPB", "XPRE", "VPB0", 2.0, length)
-    switch_n(c, "SPB", "VPB0", "VSS", "PX", ng=4)
+    switch_n(c, "SPB", "VPB0", "VSS", "PX", ng=bottom)
     return c
 
 
@@ -225,7 +220,8 @@ def common_mode_amplifier(name, tail, finger, diodes):
 def half(stage):
     """One side of the signal path: both stages and the gate bias networks"""
     c = Cell("pd_half", ["VDD", "VSS", "IN", "X", "OUT", "VBN1", "VBP1", "VBN2", "VBP2", "VC1", "VC2",
-                         "CMS1", "CMS2", "ON1", "OP1", "ON2", "OP2", "HOLD", "HOLDB", "PB", "PBB", "RB", "RBB"])
+                         "CMS1", "CMS2", "ON1", "OP1", "ON2", "OP2", "HOLD", "HOLDB", "PB", "PBB", "RB", "RBB",
+                         "PS", "PSB", "RS", "RSB"])
     n1, p1 = DESIGN["stage1_n"], DESIGN["stage1_p"]
     n2, p2 = stage["nmos"], stage["pmos"]
     side = cmim_side(DESIGN["coupling_pf"])
@@ -246,14 +242,15 @@ def half(stage):
     c.p("M2C", "OUT", "VC2", "VDD", p2["w"], p2["l"], ng=DESIGN["stage2_correction"])
     c.r("RS2", "OUT", "CMS2", 0.5, rppd_length(DESIGN["sense2_ohms"], 0.5))
 
-    # gate bias: resistor to the line, precharge driver while PB is high, rail while HOLD is high
-    gates = (("G1N", "VBN1", "ON1", "n", "bias1_ohms"), ("G1P", "VBP1", "OP1", "p", "bias1_ohms"),
-             ("G2N", "VBN2", "ON2", "n", "bias2_ohms"), ("G2P", "VBP2", "OP2", "p", "bias2_ohms"))
-    for gate, line, driver, kind, ohms in gates:
+    # gate bias: resistor to the line, precharge driver while PS (stage 1) or PB (output) is high,
+    # rail while HOLD is high
+    gates = (("G1N", "VBN1", "ON1", "n", "bias1_ohms", "S"), ("G1P", "VBP1", "OP1", "p", "bias1_ohms", "S"),
+             ("G2N", "VBN2", "ON2", "n", "bias2_ohms", "B"), ("G2P", "VBP2", "OP2", "p", "bias2_ohms", "B"))
+    for gate, line, driver, kind, ohms, window in gates:
         tag = gate[1:]
-        transmission(c, "SB" + tag, gate, "B" + tag, "RB", "RBB", wn=1.0, wp=2.0)
+        transmission(c, "SB" + tag, gate, "B" + tag, "R" + window, "R" + window + "B", wn=1.0, wp=2.0)
         c.r("RB" + tag, "B" + tag, line, 0.5, rppd_length(DESIGN[ohms], 0.5))
-        transmission(c, "SO" + tag, gate, driver, "PB", "PBB", ng=4)
+        transmission(c, "SO" + tag, gate, driver, "P" + window, "P" + window + "B", ng=4)
         if kind == "n":
             switch_n(c, "SD" + tag, gate, "VSS", "HOLD", ng=4)
         else:
@@ -276,9 +273,10 @@ def delay(name, ohms, picofarads):
 
 
 WINDOWS = (("PA", "ENBX", "D1"), ("PX", "ENBX", "D2"), ("PK", "ENBX", "D3"), ("PU", "ENBX", "D5"),
-           ("PB", "D1B", "D4"), ("RB", "ENBX", "D4B"), ("HOLDB", "ENBX", "D1B"))
+           ("PB", "D1B", "D4"), ("RB", "ENBX", "D4B"), ("PS", "D1B", "D2"), ("RS", "ENBX", "D2B"),
+           ("HOLDB", "ENBX", "D1B"))
 CONTROLS = ["EN", "ENB", "PA", "PAB", "PB", "PBB", "PU", "PUB", "PK", "PKB", "RB", "RBB", "HOLD", "HOLDB",
-            "PX", "PXB"]
+            "PX", "PXB", "PS", "PSB", "RS", "RSB"]
 
 
 def logic():
@@ -297,6 +295,7 @@ def logic():
         stage = stages[min(index, 3)]
         c.x(f"DL{index + 1}", stage, VDD="VDD", VSS="VSS", IN=chain[index], OUT=chain[index + 1], ENB="ENB")
     inverter(c, "I1", "D1", "D1B")
+    inverter(c, "I2", "D2", "D2B")
     inverter(c, "I4", "D4", "D4B")
 
     # windows, each with its complement
@@ -335,10 +334,10 @@ def core(split_cm=False, rails=False):
              ("P2", line_p("pd_line_p2", p2["units"], p2["w"], p2["replica"]), driver_p("pd_drv_p", loads["p"])))
     for tag, line, driver in lines:
         net = "VB" + tag
-        c.x("L" + tag, line, VDD=rail("bias"), VSS="VSS", VNB="VNB", VPB="VPB", VREFB="VREFB", G=net, GS="S" + net,
-            EN="EN", ENB="ENB")
+        c.x("L" + tag, line, VDD=rail("bias"), VSS="VSS", VNB="VNB", VPB="VPB", VREFB="VREFB", G=net, EN="EN",
+            ENB="ENB")
         bias = {"VPBP": "VPBP"} if tag[0] == "N" else {"VNBP": "VNBP"}
-        c.x("DR" + tag, driver, VDD=rail("precharge"), VSS="VSS", IN="S" + net, OUT="O" + tag, **bias)
+        c.x("DR" + tag, driver, VDD=rail("precharge"), VSS="VSS", IN=net, OUT="O" + tag, **bias)
 
     # references
     c.x("VR", divider(), VDD=rail("references"), VSS="VSS", VREF="VREF", EN="EN")
@@ -361,7 +360,8 @@ def core(split_cm=False, rails=False):
         c.x("H" + side_tag, signal, VDD=rail("signal"), VSS="VSS", IN="IN" + side_tag, X="X" + side_tag,
             OUT="OUT" + side_tag, VBN1="VBN1", VBP1="VBP1", VBN2="VBN2", VBP2="VBP2", VC1="V1D" if split_cm else "VC1",
             VC2="V2D" if split_cm else "VC2", CMS1="CMS1", CMS2="CMS2", ON1="ON1", OP1="OP1", ON2="ON2",
-            OP2="OP2", HOLD="HOLD", HOLDB="HOLDB", PB="PB", PBB="PBB", RB="RB", RBB="RBB")
+            OP2="OP2", HOLD="HOLD", HOLDB="HOLDB", PB="PB", PBB="PBB", RB="RB", RBB="RBB", PS="PS", PSB="PSB",
+            RS="RS", RSB="RSB")
         c.r("RL" + side_tag, "X" + side_tag, "TAP", 1.0, rppd_length(DESIGN["load_ohms"], 1.0))
         c.r("RT" + side_tag, "IN" + side_tag, "VSS", 10.0, rppd_length(50, 10.0))
         transmission(c, "K" + side_tag, "X" + side_tag, "TAP", "PK", "PKB", wn=4.0, wp=8.0, ng=4)

@@ -25,12 +25,20 @@ TONE_DBM = 0.0
 TONE_WINDOW_DB = 0.5
 SETTLE_DB = 0.5
 END_DB = 0.1
+GRID_PERIODS = 1
+
+# a tone's injection below this share of the largest one counts as missing
+INJECTION_SHARE = 1e-3
 
 # vector names a bench writes
 INPUT = ("vin", "iin")
 OUTPUT = "vout"
 SUPPLIES = (("vdd", "idd"), ("vbias", "ibias"))
 ENABLE = "ven"
+LOOP = ("vd", "id")
+COMMON_MODE = "vcm"
+VOLTAGE_INJECTION = "vinj"
+CURRENT_INJECTION = "iinj"
 
 # pin of each supply current
 PINS = {"idd": "VDD", "ibias": "IBIAS"}
@@ -47,6 +55,9 @@ FILES = {
     "enable": "enable.dat",
     "enable_high": "enable_high.dat",
     "efficiency": "efficiency.dat",
+    "loop_voltage": "loop_voltage.dat",
+    "loop_current": "loop_current.dat",
+    "tones": "tones.txt",
 }
 
 
@@ -96,6 +107,18 @@ class Enable:
     crossing: float
     reference: float
     end_db: float
+
+
+@dataclass
+class Loop:
+    tones: np.ndarray
+    gain: np.ndarray
+    phase_deg: np.ndarray
+    peak_db: float
+    peak_frequency: float
+    out_cm: float
+    ugf: float = None
+    pm_deg: float = None
 
 
 def read(path, names):
@@ -372,6 +395,144 @@ def enable_time(record, high, vdd, frequency=FREQUENCY, periods=PERIODS, drift_l
     return Enable(float(settle - rise), rise, reference, float(deviation[-1]))
 
 
+def read_tones(path):
+    """Test tones of a loop record in Hz, one a row, in the order written."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    tones = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        try:
+            tone = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: tone {text!r} is not a number") from None
+        if not 0 < tone < math.inf or tone != round(tone):
+            raise MeasureError(f"{path}:{number}: tone {text} Hz is not a positive whole number of hertz")
+        if tone in tones:
+            raise MeasureError(f"{path}:{number}: tone {tone:g} Hz is written twice")
+        tones.append(tone)
+    if len(tones) < 2:
+        raise MeasureError(f"{path}: {len(tones)} tones, at least 2 needed")
+    return tones
+
+
+def tone_grid(tones, frequency):
+    """Common grid of the tones and the drive, refusing a tone that meets another's image."""
+    if frequency != round(frequency):
+        raise MeasureError(f"the drive at {frequency:g} Hz is not a whole number of hertz")
+    drive = round(frequency)
+    for tone in tones:
+        if round(tone) % drive == 0:
+            raise MeasureError(f"the tone at {tone:g} Hz is a harmonic of the {frequency:g} Hz drive")
+
+    # the drive mixes each tone to n F - f, which must miss every tone
+    for first in tones:
+        if 2 * round(first) % drive == 0:
+            raise MeasureError(f"the tone at {first:g} Hz is its own image about a harmonic of the "
+                               f"{frequency:g} Hz drive")
+        for second in tones:
+            if first != second and (round(first) + round(second)) % drive == 0:
+                raise MeasureError(f"the tones at {first:g} and {second:g} Hz are images of each other about "
+                                   f"a harmonic of the {frequency:g} Hz drive")
+            if first != second and (round(first) - round(second)) % drive == 0:
+                raise MeasureError(f"the tones at {first:g} and {second:g} Hz lie a harmonic of the "
+                                   f"{frequency:g} Hz drive apart")
+    return float(math.gcd(drive, *(round(tone) for tone in tones)))
+
+
+def tian(vd1, id1, vd2, id2):
+    """Loop gain from a voltage run and a current run, as the cmloop bench writes it."""
+    delta = vd1 * id2 - vd2 * id1
+    forward = id2 / delta - 1
+    source = -vd2 / delta
+    load = id1 / vd1
+    return forward / (1 + source * load)
+
+
+def tone_phasors(record, names, tones, base, periods, injection):
+    """Phasors of the named vectors at each tone, over the injection's phasor there."""
+    try:
+        injected = np.array([waves.phasor(record.time, record[injection], tone, periods, base) for tone in tones])
+        values = [np.array([waves.phasor(record.time, record[name], tone, periods, base) for tone in tones])
+                  for name in names]
+    except waves.WaveError as error:
+        raise MeasureError(f"{record.path}: {error}") from None
+    largest = float(np.max(np.abs(injected)))
+    if not largest > 0:
+        raise MeasureError(f"{record.path}: {injection} carries none of the tones")
+    weak = np.flatnonzero(np.abs(injected) < INJECTION_SHARE * largest)
+    if weak.size:
+        tone = tones[weak[0]]
+        raise MeasureError(f"{record.path}: {injection} at {tone:g} Hz is {abs(injected[weak[0]]):.4g}, less than "
+                           f"{INJECTION_SHARE:g} of the largest tone's {largest:.4g}; the tone is missing")
+    return [value / injected for value in values]
+
+
+def drive_loop(voltage, current, tones, frequency=FREQUENCY, periods=GRID_PERIODS, drift_limit=DRIFT_DB):
+    """Loop gain at each tone by Tian's method from two runs under drive, with the unity-gain
+    frequency and phase margin where the gain first falls through unity."""
+    base = tone_grid(tones, frequency)
+    drive_periods = round(periods * frequency / base)
+    for record in (voltage, current):
+        try:
+            waves.window(record.time, base, periods)
+        except waves.WaveError as error:
+            raise MeasureError(f"{record.path}: {error}") from None
+        settled(record, frequency, drive_periods, drift_limit)
+    vd1, id1 = tone_phasors(voltage, LOOP, tones, base, periods, VOLTAGE_INJECTION)
+    vd2, id2 = tone_phasors(current, LOOP, tones, base, periods, CURRENT_INJECTION)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = tian(vd1, id1, vd2, id2)
+    singular = np.flatnonzero(~np.isfinite(gain))
+    if singular.size:
+        raise MeasureError(f"Tian's formula has no finite value at {tones[singular[0]]:g} Hz")
+    try:
+        out_cm = waves.mean(voltage.time, voltage[COMMON_MODE], base, periods)
+    except waves.WaveError as error:
+        raise MeasureError(f"{voltage.path}: {error}") from None
+
+    # sort by frequency, the phase continuous from the lowest tone up
+    order = np.argsort(tones)
+    tones = np.asarray(tones, dtype=float)[order]
+    gain = gain[order]
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    peak = int(np.argmax(magnitude_db))
+    result = Loop(tones, gain, phase, float(magnitude_db[peak]), float(tones[peak]), out_cm)
+
+    # find the first fall through unity
+    falls = np.flatnonzero((magnitude_db[:-1] >= 0) & (magnitude_db[1:] < 0))
+    if falls.size:
+        result.ugf, crossing = unity(np.log(tones), magnitude_db, phase, int(falls[0]))
+        result.pm_deg = 180 + crossing
+    return result
+
+
+def unity(log_tones, magnitude_db, phase, index):
+    """Frequency and phase where the gain falls through 0 dB between tones index and index + 1.
+
+    Gain and phase are fitted in log frequency through these two tones and one more on each side,
+    because a straight line between tones 25 % apart misses the phase by a few tenths of a degree."""
+    first, last = max(index - 1, 0), min(index + 3, len(log_tones))
+    scale = log_tones[first:last] - log_tones[index]
+    gain = np.polynomial.Polynomial.fit(scale, magnitude_db[first:last], last - first - 1)
+    turn = np.polynomial.Polynomial.fit(scale, phase[first:last], last - first - 1)
+
+    # halve the bracket, whose ends hold the measured gains
+    low, high = 0.0, log_tones[index + 1] - log_tones[index]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if gain(middle) >= 0:
+            low = middle
+        else:
+            high = middle
+    middle = (low + high) / 2
+    return float(np.exp(log_tones[index] + middle)), float(turn(middle))
+
+
 def single(record, frequency=FREQUENCY, periods=PERIODS, load=LOAD_OHMS, drift_limit=DRIFT_DB):
     """Powers of one record with the supply pins and input port that it holds."""
     pins = tuple(pair for pair in SUPPLIES if any(name in record for name in pair))
@@ -423,7 +584,7 @@ def check_options(args):
         if text is not None:
             setattr(args, option, number(text, "--" + option.replace("_", "-"), needs_positive))
     if args.periods is None:
-        args.periods = TWO_TONE_PERIODS if args.kind == "twotone" else PERIODS
+        args.periods = {"twotone": TWO_TONE_PERIODS, "cmdrive": GRID_PERIODS}.get(args.kind, PERIODS)
     else:
         args.periods = whole_number(args.periods, "--periods")
 
@@ -494,8 +655,26 @@ def run_efficiency(args, folder):
         figure("pae_pct", pae)
 
 
+def run_cmdrive(args, folder):
+    tones = read_tones(folder / args.tones)
+    voltage = read(folder / args.voltage, LOOP + (OUTPUT, COMMON_MODE, VOLTAGE_INJECTION))
+    current = read(folder / args.current, LOOP + (OUTPUT, CURRENT_INJECTION))
+    result = drive_loop(voltage, current, tones, args.frequency, args.periods, args.drift_db)
+    for tone, gain, phase in zip(result.tones, result.gain, result.phase_deg):
+        print(f"tone {tone / 1e6:g} MHz: loop gain {20 * math.log10(abs(gain)):.3f} dB at {phase:.2f} deg",
+              flush=True)
+    figure("out_cm_v", result.out_cm)
+    figure("cmfb_drive_peak_db", result.peak_db)
+    if result.ugf is None:
+        low, high = result.tones[0], result.tones[-1]
+        raise MeasureError(f"the loop gain never falls through unity between {low:g} and {high:g} Hz; its peak "
+                           f"is {result.peak_db:+.3f} dB at {result.peak_frequency:g} Hz")
+    figure("cmfb_drive_ugf_hz", result.ugf)
+    figure("cmfb_drive_pm_deg", result.pm_deg)
+
+
 RUNS = {"ac": run_ac, "p1db": run_p1db, "twotone": run_twotone, "enable": run_enable,
-        "efficiency": run_efficiency}
+        "efficiency": run_efficiency, "cmdrive": run_cmdrive}
 
 
 def main(argv=None):
@@ -506,10 +685,13 @@ def main(argv=None):
     parser.add_argument("--levels", default=FILES["levels"], help="level file of p1db")
     parser.add_argument("--ac", default=FILES["ac"], help="small-signal record of p1db")
     parser.add_argument("--high", default=FILES["enable_high"], help="EN-high record of enable")
+    parser.add_argument("--voltage", default=FILES["loop_voltage"], help="voltage-injection record of cmdrive")
+    parser.add_argument("--current", default=FILES["loop_current"], help="current-injection record of cmdrive")
+    parser.add_argument("--tones", default=FILES["tones"], help="tone file of cmdrive")
     parser.add_argument("--frequency", default=FREQUENCY, help="tone in Hz")
     parser.add_argument("--f1", default=TONES[0], help="lower two-tone frequency in Hz")
     parser.add_argument("--f2", default=TONES[1], help="upper two-tone frequency in Hz")
-    parser.add_argument("--periods", help="whole periods in the Fourier window")
+    parser.add_argument("--periods", help="whole periods in the Fourier window (of the tone grid for cmdrive)")
     parser.add_argument("--load", default=LOAD_OHMS, help="differential load in ohms")
     parser.add_argument("--drift-db", default=DRIFT_DB, help="largest drift across the window")
     parser.add_argument("--tone-dbm", default=TONE_DBM, help="output power per tone")
