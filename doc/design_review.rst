@@ -130,7 +130,7 @@ This table carries every fault found by the reviews of the plan, with the case t
    * - R3.1
      - Enable with mismatch: ss_hot seed 12 takes 293 ns and ff_cold seed 23 takes 302 ns against a copy held high with the same seed, because the output common-mode loop leaves its range after the precharge ends (output common mode near 50 mV at ff_cold seed 23, its correction gate at its limit, the amplitude 4.7 dB low).
      - high
-     - Partly mended. Nine changes were tried on copies (section Enable time over mismatch of the schematic study). The fourth, with the stage 1 gates released first on 3 kohm and stronger precharge drivers that follow the lines, was reviewed (cases R4.1 to R4.3) and adopted. The output common-mode loop still has range in one direction only, and at ff_cold the stage 1 outputs still move when the output gates are released.
+     - Partly mended. Nine changes were tried on copies (section Enable time over mismatch of the schematic study). The fourth, with the stage 1 gates released first on 3 kohm and stronger precharge drivers that follow the lines, went to a fourth review (cases R4.1 to R4.3), which simulated a reduced bench and left some items unchecked, and was adopted. The output common-mode loop still has range in one direction only, and at ff_cold the stage 1 outputs still move when the output gates are released.
      - ``python blocks/predriver/study.py --corner CORNER --samples 30 --jobs 3``: 23 of 30 over 200 ns at ss_hot and 22 of 30 at ff_cold before the change, 6 and 21 of 30 over the limit or unsettled with it (``pegab:miss:enable-mismatch``).
    * - R3.2
      - Without mismatch at ss_hot, the output common mode sits at 2.71 to 2.79 V from 200 to 300 ns after EN, against 1.55 V settled, with the output correction device off, and comes back within 50 mV only about 1.1 us after EN. The enable row reads 170 ns because the amplitude is only 0.4 dB low, so the row cannot see that the output has no large-signal headroom for about 1 us. The stage 1 common mode is still 35 mV from its end when the drivers let go, which contradicts the design section's claim that the stage 1 outputs settle while the output gates are held.

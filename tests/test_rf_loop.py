@@ -7,7 +7,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -15,11 +14,11 @@ import numpy as np
 import pytest
 
 from cases import rf_loop as cases
+from test_rf_measure import run as run_post
 from pegab.rf import measure, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "predriver.toml"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 
 
@@ -39,18 +38,8 @@ def row(name):
 
 
 def run(folder, *options):
-    """Exit status, figures and error text of the post script."""
-    command = [sys.executable, "-m", "pegab.rf.measure", "cmdrive", "--dir", str(folder)]
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run(command + list(options), cwd=ROOT, env=environment, capture_output=True, text=True,
-                            timeout=120)
-    print(result.stdout + result.stderr, flush=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result.returncode, figures, result.stderr
+    """Exit status, figures and error text of the cmdrive post script."""
+    return run_post("cmdrive", folder, *options)
 
 
 def measured(folder):
