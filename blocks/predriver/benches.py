@@ -37,6 +37,13 @@ SWEEP_HIGH_DBM = -12.0
 FINE_STEPS_DB = (0.5, 1.0, 1.5)
 FINE_FIRST_S = 1e-6
 FINE_HOLD_S = 500e-9
+
+# the short sweep of the architecture study, for blocks whose bias settles in tens of ns
+SHORT_LEVELS_DBM = (-40.0, -36.0, -32.0, -20.0, -12.0, -8.0) + tuple(-4.0 + 2.0 * index for index in range(10))
+SHORT_FIRST_S = 400e-9
+SHORT_HOLD_S = 200e-9
+SHORT_FINE_FIRST_S = 400e-9
+SHORT_FINE_HOLD_S = 200e-9
 SWEEP_EDGE_S = 0.1e-9
 SMALL_SIGNAL_LEVELS = 3
 COMPRESSION_DB = 1.0
@@ -217,6 +224,10 @@ def sweep_holds():
             for index, level in enumerate(SWEEP_LEVELS_DBM)]
 
 
+def short_holds():
+    return [SHORT_FIRST_S] + [SHORT_HOLD_S] * (len(SHORT_LEVELS_DBM) - 1)
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
@@ -246,14 +257,15 @@ def cut_lines(plot, name, first, last):
             f"setplot ${plot}"]
 
 
-def p1db_bench():
+def p1db_bench(levels=SWEEP_LEVELS_DBM, holds=None, fine_holds=(FINE_FIRST_S, FINE_HOLD_S),
+               title="Pre-driver p1db: output power, supply power and output common mode against drive at 100 MHz"):
     """Power sweep at 100 MHz, the drive stepped level by level in one transient, then three levels
     0.5 dB apart where the first run compressed"""
-    sheet = Sheet("Pre-driver p1db: output power, supply power and output common mode against drive at 100 MHz")
+    sheet = Sheet(title)
     supply(sheet)
-    coarse, ends = staircase([amplitude(level) for level in SWEEP_LEVELS_DBM], sweep_holds())
+    coarse, ends = staircase([amplitude(level) for level in levels], holds or sweep_holds())
     fine, fine_ends = staircase([10 ** (step / 20) for step in FINE_STEPS_DB],
-                                [FINE_FIRST_S] + [FINE_HOLD_S] * (len(FINE_STEPS_DB) - 1))
+                                [fine_holds[0]] + [fine_holds[1]] * (len(FINE_STEPS_DB) - 1))
     sheet.two_pin("vsource.sym", "VAMP", "amp", "0", pwl(coarse))
     sheet.two_pin("vsource.sym", "VFINE", "fine", "0", pwl(fine))
     sheet.two_pin("vsource.sym", "VSEL", "sel", "0", "dc 0")
@@ -288,7 +300,7 @@ def p1db_bench():
     for index in range(len(ends), SMALL_SIGNAL_LEVELS + 1, -1):
         lines += [f"if gain_{index:02d} < small - {COMPRESSION_DB:g}",
                   f"let above = {index}",
-                  f"let base = {amplitude(SWEEP_LEVELS_DBM[index - 2]):.6g}",
+                  f"let base = {amplitude(levels[index - 2]):.6g}",
                   "end"]
     lines += ["set above = \"$&above\"", "set base = \"$&base\"",
               "echo first compressed level of the first run: $above"]
@@ -308,7 +320,7 @@ def p1db_bench():
 
     # the level file, in rising order, the fine levels after their base
     lines.append("echo # level files of the power sweep, written by the bench > levels.txt")
-    for index, level in enumerate(SWEEP_LEVELS_DBM, start=1):
+    for index, level in enumerate(levels, start=1):
         lines.append(f"echo level{index:02d}.dat {level:g} >> levels.txt")
         lines.append(f"if $above = {index + 1}")
         lines += [f"echo fine{step}.dat {level + db:g} >> levels.txt" for step, db in enumerate(FINE_STEPS_DB, start=1)]
@@ -357,29 +369,34 @@ def ac_bench():
 
 
 def enable_bench():
-    """Two copies: XREF starts from the EN-high operating point, XDUT steps EN and IBIAS together"""
-    sheet = Sheet("Pre-driver enable: output amplitude after EN rises, against a copy held enabled")
+    """One copy, run twice from its DC point: with EN and IBIAS held high, then stepped together.
+    The kit draws a sample's mismatch once for the deck, so both runs are the same sample."""
+    sheet = Sheet("Pre-driver enable: output amplitude after EN rises, against the same sample held enabled")
     supply(sheet)
     amplitude = SMALL_SIGNAL_V / 2
     tone = f"{TONE_HZ:g}"
     plus, minus = f"dc 0 sin(0 {amplitude:g} {tone})", f"dc 0 sin(0 {-amplitude:g} {tone})"
     start, end = EN_RISE_S, EN_RISE_S + EN_EDGE_S
-    step_en = f"pwl(0 0 {start:g} 0 {end:g} {{vdd}})"
-    step_ib = f"pwl(0 0 {start:g} 0 {end:g} {{ibias}})"
-    reference = harness(sheet, "r", "{vdd}", "{ibias}", plus, minus)
-    stepped = harness(sheet, "", step_en, step_ib, plus, minus)
-    sheet.block("blocks/predriver/predriver.sym", "REF", 0, -300, reference)
-    sheet.block("blocks/predriver/predriver.sym", "DUT", 0, 0, stepped)
+    step_en = f"pwl(0 {{held * vdd}} {start:g} {{held * vdd}} {end:g} {{vdd}})"
+    step_ib = f"pwl(0 {{held * ibias}} {start:g} {{held * ibias}} {end:g} {{ibias}})"
+    nets = harness(sheet, "", step_en, step_ib, plus, minus)
+    sheet.block("blocks/predriver/predriver.sym", "DUT", 0, 0, nets)
+    tran = f"tran {STEP_S:g} {ENABLE_STOP_S:g} 0 {STEP_S:g}"
     sheet.control([
+        ".param held = 1",
         ".control",
-        f"tran {STEP_S:g} {ENABLE_STOP_S:g} 0 {STEP_S:g}",
         "set wr_singlescale",
         "set wr_vecnames",
+        "save v(outp) v(outn) v(en)",
+        tran,
+        "let vout = v(outp) - v(outn)",
+        "wrdata enable_high.dat vout",
+        "alterparam held = 0",
+        "reset",
+        tran,
         "let vout = v(outp) - v(outn)",
         "let ven = v(en)",
         "wrdata enable.dat vout ven",
-        "let vout = v(outpr) - v(outnr)",
-        "wrdata enable_high.dat vout",
         ".endc",
     ])
     return sheet.text()
@@ -605,8 +622,15 @@ def twotone_bench():
     return sheet.text()
 
 
+def p1db_short_bench():
+    """The p1db bench with fewer levels held 200 ns each, for the routes of the architecture study"""
+    return p1db_bench(SHORT_LEVELS_DBM, short_holds(), (SHORT_FINE_FIRST_S, SHORT_FINE_HOLD_S),
+                      "Pre-driver p1db, short sweep of the architecture study")
+
+
 BENCHES = {"predriver_dc": dc_bench, "predriver_ac": ac_bench, "predriver_enable": enable_bench,
            "predriver_cmloop": loop_bench, "predriver_parts": parts_bench, "predriver_p1db": p1db_bench,
+           "predriver_p1db_short": p1db_short_bench,
            "predriver_twotone": twotone_bench, "predriver_cmdrive": drive_loop_bench}
 
 
