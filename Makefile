@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschemrc
 CONFIGS := signoff/primitives.toml signoff/predriver.toml
 PREDRIVER := blocks/predriver/predriver.py
 
-.PHONY: all layouts netlists schematics signoff rules klvs sizes unit test pictures plots crossings clean
+.PHONY: all layouts netlists schematics signoff rules klvs sizes unit test pictures plots crossings routes clean
 
 all: layouts netlists signoff
 
@@ -87,6 +87,18 @@ CROSSINGS := ss_cold,ff_hot_3v0,ff_hot_3v6,ss_bcs,ff_wcs
 crossings:
 	signoff sim signoff/predriver_crossings.toml dc ac enable p1db --schematic --corner $(CROSSINGS) \
 	  --out build/crossings
+
+# the architecture study's routes: route1.spice is written by hand, the others from their
+# descriptions (committed); signoff/routes.toml runs the study's benches on ROUTE
+ROUTES := route2 route3
+ROUTE ?= route3
+routes:
+	@for route in $(ROUTES); do \
+	  $(PYTHON_EXE) -m pegab.schematic blocks/predriver/routes/$$route.py:predriver \
+	    --spice blocks/predriver/routes/$$route.spice || exit 1; \
+	done
+	signoff sim signoff/routes.toml dc ac enable p1db --schematic -D route=$(ROUTE) --corner tt,ss_hot,ff_cold \
+	  --samples 0 --out build/routes/$(ROUTE)
 
 pictures:
 	@for cell in $(PICTURES); do \

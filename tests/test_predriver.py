@@ -280,3 +280,34 @@ def test_netlisted_control_block_keeps_its_braces(name):
     assert "\\{" not in control.group(0) and "\\}" not in control.group(0)
     if name == "predriver_p1db":
         assert "{$sweep}.vout[" in control.group(0)
+
+
+def test_enable_deck_runs_one_copy_held_then_stepped():
+    deck = BENCH_DECKS / "predriver_enable.spice"
+    if not deck.is_file():
+        pytest.fail(f"{deck} is missing; run make netlists")
+    text = deck.read_text()
+    instances = [line for line in text.splitlines() if line.upper().startswith("X") and line.split()[-1] == "predriver"]
+    assert len(instances) == 1, "the enable bench holds more than one copy of the block"
+    assert re.search(r"^VEN en 0 pwl\(0 \{held \* vdd\} 1e-07 \{held \* vdd\} 1\.01e-07 \{vdd\}\)$", text, re.M)
+    assert re.search(r"^IB vdd ib pwl\(0 \{held \* ibias\} 1e-07 \{held \* ibias\} 1\.01e-07 \{ibias\}\)$", text, re.M)
+    control = re.search(r"(?ms)^\.control$.*?^\.endc$", text).group(0).splitlines()
+    held = control.index("wrdata enable_high.dat vout")
+    step = control.index("alterparam held = 0")
+    stepped = control.index("wrdata enable.dat vout ven")
+    assert held < step < stepped and control[step + 1] == "reset"
+    assert sum(line.startswith("tran ") for line in control) == 2
+    assert ".param held = 1" in text.splitlines()
+    print("enable deck: one copy, held run, alterparam and reset, stepped run")
+
+
+def test_short_sweep_holds_whole_periods_and_keeps_the_small_signal_levels():
+    period = 1 / benches.TONE_HZ
+    _, ends = benches.staircase([1.0] * len(benches.SHORT_LEVELS_DBM), benches.short_holds())
+    for end in ends:
+        assert end / period == pytest.approx(round(end / period), abs=1e-6)
+    assert benches.SHORT_LEVELS_DBM[:3] == benches.SWEEP_LEVELS_DBM[:3]
+    levels = benches.SHORT_LEVELS_DBM
+    assert all(later > earlier for earlier, later in zip(levels, levels[1:]))
+    text = benches.p1db_short_bench()
+    assert f"echo level{len(levels):02d}.dat {levels[-1]:g} >> levels.txt" in text

@@ -41,9 +41,9 @@ FINE_HOLD_S = 500e-9
 # the short sweep of the architecture study, for blocks whose bias settles in tens of ns
 SHORT_LEVELS_DBM = (-40.0, -36.0, -32.0, -20.0, -12.0, -8.0) + tuple(-4.0 + 2.0 * index for index in range(10))
 SHORT_FIRST_S = 400e-9
-SHORT_HOLD_S = 200e-9
+SHORT_HOLD_S = 300e-9
 SHORT_FINE_FIRST_S = 400e-9
-SHORT_FINE_HOLD_S = 200e-9
+SHORT_FINE_HOLD_S = 300e-9
 SWEEP_EDGE_S = 0.1e-9
 SMALL_SIGNAL_LEVELS = 3
 COMPRESSION_DB = 1.0
@@ -623,7 +623,7 @@ def twotone_bench():
 
 
 def p1db_short_bench():
-    """The p1db bench with fewer levels held 200 ns each, for the routes of the architecture study"""
+    """The p1db bench with fewer levels held 300 ns each, for the routes of the architecture study"""
     return p1db_bench(SHORT_LEVELS_DBM, short_holds(), (SHORT_FINE_FIRST_S, SHORT_FINE_HOLD_S),
                       "Pre-driver p1db, short sweep of the architecture study")
 

@@ -28,6 +28,7 @@ The parts of the build can be run alone:
 | `make schematics` | the pre-driver's xschem schematics and symbols in `blocks/predriver/` and its testbenches `benches/predriver_*.sch`, written from `blocks/predriver/predriver.py` and `blocks/predriver/benches.py` (committed) |
 | `make pictures` | the layout pictures in `doc/`, rendered by KLayout |
 | `make plots` | the datasheet's plots `doc/predriver_*.png`, drawn with matplotlib from the records of the last `signoff run signoff/predriver.toml` (committed) |
+| `make routes` | the architecture study's route netlists `blocks/predriver/routes/*.spice` from their descriptions, and the study's benches on `ROUTE` (default route3) at the three corners, in `build/routes` |
 | `make crossings` | the pre-driver's dc, ac, enable and p1db benches at the crossings of the specification's ranges (`signoff/predriver_crossings.toml`), in `build/crossings` |
 
 ## Using the library
