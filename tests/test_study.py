@@ -1,7 +1,6 @@
-"""Helpers of the pre-driver enable study: the split of the enable bench and the period mean"""
+"""Helpers of the pre-driver enable study: the deck's two runs and the settling time of a node"""
 
 import importlib.util
-import math
 from pathlib import Path
 
 import numpy as np
@@ -12,69 +11,60 @@ spec = importlib.util.spec_from_file_location("predriver_study", ROOT / "blocks"
 study = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(study)
 
-from pegab.rf import waves  # noqa: E402
 
-BODY = """VDD vdd 0 {vdd}
-VSSr vssr 0 0
-IBr vdd ibr {ibias}
-RLr outpr outnr 100 m=1
-VSS vss 0 0
-IB vdd ib pwl(0 0 1e-07 0 1.01e-07 {ibias})
-RL outp outn 100 m=1
-XREF vdd vssr ibr inpr innr outpr outnr enr predriver
-XDUT vdd vss ib inp inn outp outn en predriver"""
-
-
-def test_stepped_only_drops_the_held_copy_and_its_harness():
-    kept = study.stepped_only(BODY).splitlines()
-    assert kept == ["VDD vdd 0 {vdd}", "VSS vss 0 0", "IB vdd ib pwl(0 0 1e-07 0 1.01e-07 {ibias})",
-                    "RL outp outn 100 m=1", "XDUT vdd vss ib inp inn outp outn en predriver"]
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """A stand-in for the netlisted enable bench and block"""
+    netlist = tmp_path / "predriver.spice"
+    netlist.write_text(".subckt predriver VDD VSS IBIAS INP INN OUTP OUTN EN\n.ends\n")
+    deck = tmp_path / "predriver_enable.spice"
+    deck.write_text("** sch_path: bench\nVDD vdd 0 {vdd}\n"
+                    "VEN en 0 pwl(0 {held * vdd} 1e-07 {held * vdd} 1.01e-07 {vdd})\n"
+                    "VSP sp 0 dc 0 sin(0 0.01 1e+08)\nXDUT vdd vss ib inp inn outp outn en predriver\n"
+                    "**** begin user architecture code\n.param held = 1\n")
+    monkeypatch.setattr(study, "NETLIST", netlist)
+    monkeypatch.setattr(study, "BENCH", deck)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return deck
 
 
-def test_stepped_only_keeps_an_element_whose_name_ends_in_r_alone():
-    # RTERr has no RTER beside it, so it is not part of the held copy's harness
-    kept = study.stepped_only(BODY + "\nRTERr a b 1k").splitlines()
-    assert "RTERr a b 1k" in kept
+def test_deck_runs_the_held_sample_first_and_then_steps_it(bench):
+    text = study.deck({"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27, "params": {"ibias": 1e-5}}, seed=4)
+    lines = text.splitlines()
+    held, step, stepped = (lines.index(line) for line in ("wrdata held.dat " + " ".join(
+        f"s{index}" for index in range(len(study.NODES) + len(study.WINDOWS))), "alterparam held = 0",
+        "wrdata nodes.dat " + " ".join(f"s{index}" for index in range(len(study.NODES) + len(study.WINDOWS)))))
+    assert held < step < stepped
+    assert lines.index("reset") == step + 1
+    assert ".param held = 1" in lines
+    assert ".option rshunt=1e12 seed=4" in lines
+    print("deck: held run, alterparam, reset, stepped run, one seed")
 
 
-@pytest.mark.parametrize("body", [BODY.replace("XREF", "XONE"), BODY.replace("XDUT", "XTWO"), ""])
-def test_stepped_only_without_the_pair_fails(body):
+def test_deck_drops_the_tone(bench):
+    text = study.deck({"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27})
+    assert "sin(" not in text
+
+
+def test_deck_without_the_bench_fails(bench):
+    bench.unlink()
     with pytest.raises(study.StudyError):
-        study.stepped_only(body)
+        study.deck({"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27})
 
 
-def record(time, **vectors):
-    return waves.Record(Path("made.dat"), np.asarray(time), {name: np.asarray(value) for name, value in vectors.items()})
+def test_settle_time_by_hand():
+    # 1 V stepping down to 0.1 V at 20 ns, then 0.004 V from 30 ns: within 5 mV of 0 from 30 ns
+    time = np.arange(0, 50e-9, 1e-9)
+    value = np.where(time < 20e-9, 1.0, np.where(time < 30e-9, 0.1, 0.004))
+    assert study.settle_time(time, value, 0.0, 5e-3, 10e-9) == pytest.approx(20e-9)
+    assert study.settle_time(time, value, 0.0, 0.2, 10e-9) == pytest.approx(10e-9)
 
 
-def test_period_mean_of_a_tone_on_a_level():
-    # 1.5 V plus a 0.3 V tone at 100 MHz: the mean over one whole period is 1.5 V
-    time = np.arange(0, 40e-9, 5e-11)
-    made = record(time, x=1.5 + 0.3 * np.sin(2 * math.pi * 1e8 * time + 0.4))
-    assert study.period_mean(made, "x", 12.3e-9) == pytest.approx(1.5, abs=1e-4)
+def test_settle_time_of_a_node_never_within_the_band_is_none():
+    time = np.arange(0, 50e-9, 1e-9)
+    assert study.settle_time(time, np.full(time.shape, 0.3), 0.0, 5e-3, 0.0) is None
 
 
-def test_period_mean_of_a_ramp_is_its_middle():
-    time = np.arange(0, 40e-9, 5e-11)
-    made = record(time, x=time * 1e8)
-    assert study.period_mean(made, "x", 20e-9) == pytest.approx(2.5, abs=1e-3)
-
-
-@pytest.mark.parametrize("start", [-1e-9, 31e-9])
-def test_period_mean_outside_the_record_fails(start):
-    time = np.arange(0, 40e-9, 5e-11)
-    with pytest.raises(study.StudyError):
-        study.period_mean(record(time, x=time), "x", start)
-
-
-def test_period_mean_of_a_missing_vector_fails():
-    time = np.arange(0, 40e-9, 5e-11)
-    with pytest.raises(waves.WaveError):
-        study.period_mean(record(time, x=time), "y", 0.0)
-
-
-def test_sample_count_out_of_range_is_refused():
-    with pytest.raises(SystemExit):
-        study.main(["--samples", "0"])
-    with pytest.raises(SystemExit):
-        study.main(["--samples", "3", "--jobs", "9"])
+def test_settle_time_of_a_node_inside_from_the_start_is_zero():
+    time = np.arange(0, 50e-9, 1e-9)
+    assert study.settle_time(time, np.full(time.shape, 1e-3), 0.0, 5e-3, 0.0) == 0.0

@@ -1,13 +1,11 @@
-"""Pre-driver enable study: node settling against a copy held enabled, and the enable time over mismatch
+"""Pre-driver enable study: node settling against the same sample held enabled
 
-With --samples, each mismatch sample runs the enable bench's stepped copy alone for 1.5 us, and its
-enable time is read against its own amplitude over the last ten periods. The kit draws the mismatch
-of every device instance apart, so a copy held enabled in the same deck would differ from the
-stepped copy by its own gain offset (about 0.3 dB at one sigma), which is the size of the band.
+The enable time over mismatch samples comes from the enable bench itself, which runs each sample
+held enabled and then stepped: signoff sim signoff/predriver.toml enable --schematic --corner CORNER
+--samples N.
 """
 
 import argparse
-import concurrent.futures
 import os
 import re
 import subprocess
@@ -20,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from pegab.rf import measure, waves  # noqa: E402
+from pegab.rf import waves  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "predriver.limits.toml"
 NETLIST = ROOT / "build" / "netlists" / "predriver.spice"
@@ -42,9 +40,7 @@ BANDS_MV = (5.0, 1.0)
 
 # EN crosses VDD/2 halfway up its 1 ns edge at 100 ns
 EN_CROSSING_S = 100.5e-9
-
-# the mismatch runs: long enough that the last ten periods are the settled amplitude
-MISMATCH_STOP_S = 1.5e-6
+STOP_S = 600e-9
 
 
 class StudyError(RuntimeError):
@@ -92,42 +88,17 @@ def bench_body(tone=False):
     return "\n".join(line for line in body.splitlines()[1:] if not line.startswith("**"))
 
 
-def stepped_only(body):
-    """The body without the copy held enabled and its harness (the elements named like the stepped
-    copy's with an r added)"""
-    lines = body.splitlines()
-    names = {line.split()[0] for line in lines if line.split()}
-    kept = []
-    for line in lines:
-        first = line.split()[0] if line.split() else ""
-        if first.upper() == "XREF" or (first.endswith("r") and first[:-1] in names):
-            continue
-        kept.append(line)
-    if not any(line.upper().startswith("XREF ") for line in lines) or \
-            not any(line.upper().startswith("XDUT ") for line in kept):
-        raise StudyError("the enable bench has no XREF and XDUT pair to split")
-    return "\n".join(kept)
-
-
-def mismatch_deck(entry, seed):
-    body = stepped_only(bench_body(tone=True))
-    return (header(entry, seed) + f".include {NETLIST}\n" + body + "\n.control\n"
-            f"tran 0.05n {MISMATCH_STOP_S:g} 0 0.05n\nset wr_singlescale\nset wr_vecnames\n"
-            "let vout = v(outp) - v(outn)\nlet ven = v(en)\n"
-            "let xd = v(xdut.xcore.xp) - v(xdut.xcore.xn)\n"
-            "let xc = (v(xdut.xcore.xp) + v(xdut.xcore.xn)) / 2\n"
-            "wrdata enable.dat vout ven xd xc\n.endc\n.end\n")
-
-
 def deck(entry, seed=None):
-    probes = []
-    for index, node in enumerate(list(NODES.values()) + list(WINDOWS.values())):
-        probes.append(f"let s{index} = v(xdut.{node})")
-        probes.append(f"let r{index} = v(xref.{node})")
-    names = " ".join(f"s{index} r{index}" for index in range(len(NODES) + len(WINDOWS)))
-    return (header(entry, seed) + f".include {NETLIST}\n" + bench_body() + "\n.control\n"
-            "tran 0.05n 600n 0 0.05n\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(probes)
-            + f"\nwrdata nodes.dat {names}\n.endc\n.end\n")
+    """The enable bench's two runs, held and stepped, each writing the probed nodes"""
+    nodes = list(NODES.values()) + list(WINDOWS.values())
+    probes = [f"let s{index} = v(xdut.{node})" for index, node in enumerate(nodes)]
+    names = " ".join(f"s{index}" for index in range(len(nodes)))
+    tran = f"tran 0.05n {STOP_S:g} 0 0.05n"
+    return (header(entry, seed) + f".include {NETLIST}\n" + bench_body() + "\n.param held = 1\n.control\n"
+            "set wr_singlescale\nset wr_vecnames\n"
+            f"{tran}\n" + "\n".join(probes) + f"\nwrdata held.dat {names}\n"
+            f"alterparam held = 0\nreset\n{tran}\n" + "\n".join(probes) + f"\nwrdata nodes.dat {names}\n"
+            ".endc\n.end\n")
 
 
 def simulate(folder, text, output):
@@ -147,57 +118,8 @@ def simulate(folder, text, output):
 
 def run(entry, seed=None):
     folder = WORK / (f"enable_{entry['name']}" + (f"_{seed}" if seed is not None else ""))
-    return simulate(folder, deck(entry, seed), "nodes.dat")
-
-
-def period_mean(record, name, start, period=1e-8):
-    """Mean of a vector over the period that starts at start"""
-    if start < record.time[0] or start + period > record.time[-1] * (1 + 1e-9):
-        raise StudyError(f"{record.path}: no whole period from {start * 1e9:.1f} ns")
-    grid = start + period * (np.arange(400) + 0.5) / 400
-    return float(np.mean(np.interp(grid, record.time, record[name])))
-
-
-def sample(entry, seed):
-    """Enable time of one mismatch sample against its own settled amplitude, and the stage 1 DC
-    at 200 ns after EN against its end"""
-    folder = WORK / f"enable_{entry['name']}_mm_{seed}"
-    record = simulate(folder, mismatch_deck(entry, seed), "enable.dat")
-    vdd = float(entry["vdd"])
-    try:
-        result = measure.enable_time(record, record, vdd)
-        t_enable = result.t_enable * 1e9
-    except measure.MeasureError as error:
-        t_enable, result = None, error
-    end = record.time[-1] - 1e-8
-    at = EN_CROSSING_S + 200e-9
-    offset = (period_mean(record, "xd", at) - period_mean(record, "xd", end)) * 1e3
-    centre = (period_mean(record, "xc", at) - period_mean(record, "xc", end)) * 1e3
-    return seed, t_enable, result, period_mean(record, "xd", end) * 1e3, offset, centre
-
-
-def mismatch(entry, samples, jobs):
-    """Enable time over mismatch samples 1..samples, the worst and how many exceed the limit"""
-    limit = next(row["max"] for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "t_enable_ns")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        rows = list(pool.map(lambda seed: sample(entry, seed), range(1, samples + 1)))
-    print(f"enable time at {entry['name']} over {samples} mismatch samples, each against its own amplitude "
-          f"over the last ten periods of {MISMATCH_STOP_S * 1e9:.0f} ns")
-    print(f"{'seed':>4s} {'t_enable ns':>12s} {'X offset mV':>12s} {'X diff left mV':>15s} "
-          f"{'X centre left mV':>17s}")
-    for seed, t_enable, result, final, offset, centre in rows:
-        shown = f"{t_enable:12.1f}" if t_enable is not None else f"{'no figure':>12s}"
-        print(f"{seed:4d} {shown} {final:12.1f} {offset:15.2f} {centre:17.2f}"
-              + ("" if t_enable is not None else f"  ({result})"))
-    figures = [row[1] for row in rows]
-    failed = [row[0] for row in rows if row[1] is None or row[1] > limit]
-    known = [value for value in figures if value is not None]
-    if not known:
-        raise StudyError("no sample gave an enable time")
-    print(f"worst {max(known):.1f} ns, median {float(np.median(known)):.1f} ns; "
-          f"{len(failed)} of {samples} over {limit:g} ns or without a figure"
-          + (f" (seeds {', '.join(map(str, failed))})" if failed else ""))
-    return 1 if failed else 0
+    stepped = simulate(folder, deck(entry, seed), "nodes.dat")
+    return stepped, waves.read(folder / "held.dat")
 
 
 def settle_time(time, value, final, band, start):
@@ -210,14 +132,15 @@ def settle_time(time, value, final, band, start):
     return max(time[outside[-1] + 1] - start, 0.0)
 
 
-def report(record, vdd, rise):
+def report(record, held_record, vdd, rise):
     rows = []
     for index, (name, _) in enumerate(NODES.items()):
-        mine, held = record[f"s{index}"], record[f"r{index}"]
+        mine = record[f"s{index}"]
+        held = np.interp(record.time, held_record.time, held_record[f"s{index}"])
         times = [settle_time(record.time, mine, held, band * 1e-3, rise) for band in BANDS_MV]
         rows.append((name, held[-1], 1e3 * (mine[-1] - held[-1]), *times))
     end = (record.time[-1] - rise) * 1e9
-    print(f"settling after EN, against the copy held enabled; 'not settled' means outside the band at "
+    print(f"settling after EN, against the same sample held enabled; 'not settled' means outside the band at "
           f"{end:.0f} ns")
     print(f"{'node':24s} {'final V':>8s} {'left, mV':>9s} "
           + " ".join(f"{f'{band:g} mV (ns)':>12s}" for band in BANDS_MV))
@@ -237,19 +160,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="ss_hot")
     parser.add_argument("--seed", type=int, help="mismatch sample")
-    parser.add_argument("--samples", type=int, help="enable time over mismatch samples 1 to SAMPLES")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
-    if args.samples is not None and not 1 <= args.samples <= 100:
-        parser.error("--samples must be 1 to 100")
-    if not 1 <= args.jobs <= 8:
-        parser.error("--jobs must be 1 to 8")
     try:
         entry = corner(args.corner)
-        if args.samples is not None:
-            return mismatch(entry, args.samples, args.jobs)
-        record = run(entry, args.seed)
-        report(record, float(entry["vdd"]), EN_CROSSING_S)
+        record, held = run(entry, args.seed)
+        report(record, held, float(entry["vdd"]), EN_CROSSING_S)
     except (StudyError, waves.WaveError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
