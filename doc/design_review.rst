@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table carries every fault found by the reviews of the plan, with the case that shows it, its severity, what was done, and the test or run that covers it. Findings 1 to 11 come from the first review of the plan, which simulated each case with the kit's hv models. Cases R2.1 to R2.4 come from a second review, which read the plan and the specification and simulated nothing. Findings 12 to 17 come from trying the library as a new user would, probing the measurement code with inputs of known answer, and simulating the pre-driver's signal path at every corner. Findings 18 and 19 come from the review of the changed plan. Cases R3.1 to R3.7 come from a third review of the built schematic, given only the specification, the plan and the design section of the schematic study, which simulated each case at its worst corner with its own decks (mismatch drawn with the kit's mismatch sections and fixed seeds). Cases R4.1 to R4.3 come from a fourth review of a proposed change of the enable and bias scheme, given only the specification, the plan and a note of the change (its items A to E), which simulated a reduced bench of its own with the kit's devices and passives and ideal drivers, switches and loops. A covering test or run that does not exist yet says so, and the open item has its row in ``signoff/pending``.
+This table carries every fault found by the reviews of the plan, with the case that shows it, its severity, what was done, and the test or run that covers it. Findings 1 to 11 come from the first review of the plan, which simulated each case with the kit's hv models. Cases R2.1 to R2.4 come from a second review, which read the plan and the specification and simulated nothing. Findings 12 to 17 come from trying the library as a new user would, probing the measurement code with inputs of known answer, and simulating the pre-driver's signal path at every corner. Findings 18 and 19 come from the review of the changed plan. Cases R3.1 to R3.7 come from a third review of the built schematic, given only the specification, the plan and the design section of the schematic study, which simulated each case at its worst corner with its own decks (mismatch drawn with the kit's mismatch sections and fixed seeds). Cases R4.1 to R4.3 come from a fourth review of a proposed change of the enable and bias scheme, given only the specification, the plan and a note of the change (its items A to E), which simulated a reduced bench of its own with the kit's devices and passives and ideal drivers, switches and loops. Findings 20 to 26 come from the study of the first schematic over mismatch, a first sizing of a DC-coupled route, and a review of the two routes that the plan then offered. Cases R5.1 to R5.6 come from a fifth review of route 3, chosen in the schematic study (section Architecture), given only the specification and that section with the route's description, which simulated each case with the study's benches and its own decks. A covering test or run that does not exist yet says so, and the open item has its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -177,5 +177,72 @@ This table carries every fault found by the reviews of the plan, with the case t
      - medium
      - E is not adopted. The target stays missed with A to C (section Quiescent current of the schematic study).
      - ``signoff sim signoff/predriver.toml parts --schematic --corner ff_cold --samples 30``.
+   * - 20
+     - Enable over mismatch on the first schematic: 21 of 30 samples over 200 ns at ff_cold (worst 645 ns) and 6 of 30 at ss_hot (worst 823 ns), after nine changes to the precharge. Charge left on the output gates' 10 pF couplings decays through 30 kohm, the stage 1 differential offset builds up after the clamps let go, and the output common-mode loop corrects in one direction only. The locked enable row had no samples, so signoff could not see it.
+     - high
+     - The locked row runs 10 samples, and the enable bench runs one copy of the block twice in one deck, held enabled and then stepped, so that each sample is compared with itself. The architecture was chosen again (route 3, schematic study, section Architecture).
+     - On the first schematic the locked row's 10 samples at tt give 134 to 194 ns for 7 samples, 445 ns for one, and no figure for two that have not settled at 1 us (``signoff sim signoff/predriver.toml enable --schematic --corner tt --samples 10``). Route 3 on the study's benches gives 100 to 106 ns over 10 samples at ss_hot and 78 to 133 ns at ff_cold (``signoff sim signoff/routes.toml dc ac enable --schematic -D route=route3 --corner ss_hot,ff_cold --samples 10``). The schematic is not yet rebuilt on route 3 (``pegab:miss:enable-mismatch``, ``pegab:route3_schematic``).
+   * - 21
+     - The DC-coupled route in its first sizing: 70 uA folded branches drive about 2 pF a gate node, so the output saturated near -2.5 dBm at tt and -11 dBm at ss_hot; 2.44 mA over 10 samples at ff_cold; the common-mode loop oscillated until compensated.
+     - high
+     - Route 1 was put on the project's benches with the on-chip termination, a PMOS input pair at the pins' 0 V, compensated common-mode loop and clamped gate lines. With its cascode current doubled its P1dB rose by 2.4 to 3.9 dB, but the current went to 2.14 mA, and it still misses the gain. It is not chosen.
+     - The route table of the schematic study, section Architecture (``-D route=route1``): P1dB +0.45, -3.83 and +2.44 dBm at tt, ss_hot and ff_cold, and the changes tried on it.
+   * - 22
+     - Route 1 with the on-chip termination gives -1.4 dB at ss_hot; twice and three times its currents give 3.4 and 5.8 dB for 2.05 and 2.58 mA at ff_cold; its output current follows VDD and the process more than IBIAS.
+     - high
+     - Route 1 had to show 8 dB at ss_hot within 1.9 mA at ff_cold before it could be chosen. It gives 3.41 dB at ss_hot without mismatch and 2.63 dB at worst of 10, at 1.94 mA at ff_cold; a doubled first stage with a stronger bias line reaches 6.52 dB at worst of 10 at ss_hot for 3.09 mA at worst of 10 at ff_cold. It is not chosen.
+     - The route table and its list of changes tried (schematic study, section Architecture).
+   * - 23
+     - Route 1's DC gain is at least its gain at 100 MHz, so each sample's input offset drives DC current through the 100 ohm load (1.44 to 2.44 mA over 10 samples at ff_cold).
+     - high
+     - Shown again on the project's benches: one sample had 65 mV of output offset and 0.65 mA more current, and 4 of 10 samples exceed 2 mA at ff_cold. Route 3, which is chosen, holds each output gate at the DC point of a diode of its own branch, so an input offset does not reach the load as DC current; its quiescent current spans 1.62 to 1.83 mA over the same 10 seeds at ff_cold.
+     - The dc bench over 10 samples at ff_cold on routes 1 and 3 (``signoff sim signoff/routes.toml dc --schematic -D route=ROUTE --corner ff_cold --samples 10``). The 30 samples of the locked row are run on the rebuilt schematic.
+   * - 24
+     - Route 1's power-down current is 1.96 uA at ff_cold, from a 5 Mohm input common-mode divider and from floating class-AB devices whose gate line floats.
+     - high
+     - Route 1 as built takes the inputs at their DC level, needs no divider, and clamps both class-AB gate lines to their rails: 0.074 uA at worst. Route 3 pulls every mirror gate and both gate nodes of each side to their rails: 0.12 uA at ff_cold (3.6 V) and 125 C.
+     - The dc bench's power-down row at the nine points on each route (route table).
+   * - 25
+     - Route 2 as first written: shorting each output gate's bias resistor to a plain replica line hangs the 10 pF coupling on that line, which then takes 237 to 657 ns at ss_hot.
+     - high
+     - Route 2 as built couples its output gates through 2.5 and 3.5 pF with a corner near 5 MHz and sets stage 1 by feedback; it meets the enable row (172 ns at worst of 10 at ss_hot) but its lines are followers strong in one direction only. Route 3, which is chosen, has no coupling capacitor on the output gates, and the bias of its input pairs' gates needs no accuracy because the tails set the currents.
+     - The route table (``-D route=route2`` and ``-D route=route3``).
+   * - 26
+     - CI budget: an extracted netlist with one device a finger runs 19 times slower a level, which would put 30 enable samples at one corner near 5 hours on 8 cores.
+     - high
+     - The locked enable row runs 10 samples, and the 30-sample enable runs stay outside CI. Route 3 settles within 140 ns at every corner and sample run, so its enable bench can be cut below its present 1 us by count once it is rebuilt. The extracted speed is to be measured on a laid-out piece before the layout fixes bench lengths.
+     - Not run yet; the layout is not drawn (``pegab:predriver_layout``).
+   * - R5.1
+     - The output common-mode loop of route 3 is unstable on some mismatch samples. With no drive, the output common mode of ss and -40 C sample 3 oscillates at about 16 MHz with 171 mV peak to peak from 1.0 to 1.4 us after EN, and ff_cold sample 4 rings at 266 mV until about 1.5 us. By Tian's method the margin is -44.7 degrees at ss and -40 C sample 4 and 8.4 degrees at ff_cold sample 4, against 29 to 37 degrees without mismatch. Each amplifier diode carries the difference of two nearly equal currents, 29 nA on that sample, which puts a pole near 1 MHz. Taking less offset current (5 units) keeps 37 degrees but draws 2.06 mA at worst of 30 samples at ff_cold and ff with wcs passives.
+     - high
+     - Partly mended. The correction devices are halved (20 fingers) and 3 units are taken from 4, so each diode carries about a unit on every sample; the damping diodes carry three times as much; VREF has its own divider. No sample oscillates now (at most 0.55 mV peak to peak at ss and -40 C and at ff_cold over 10 samples), and the margin over 10 samples is at least 40 degrees at tt and ss_hot, 49 at ff_cold, 45 at ss with bcs passives and 25 at ss and -40 C sample 4. The remaining shortfall comes from the self-bias loops' common mode, which rings near 6 to 8 MHz; the 45 degrees of the project's row are for the rebuilt schematic. The current stays within the target (1.88 mA at worst of 30 at ff_cold).
+     - The review's scratch decks (Tian's method over 10 seeds, and the oscillation deck), run on the route as it now is on 2026-12-23; they are not kept in the repository. ``signoff sim signoff/routes.toml dc ac --schematic -D route=route3 --corner ff_cold,ss_hot --samples 30``. A committed loop bench comes with the rebuilt schematic (``pegab:route3_cm_margin``).
+   * - R5.2
+     - IM3 of route 3 misses the stretch row: -18.9 dBc at ss_hot (lower side; -34.3 dBc upper), -28.4 dBc at tt, -37.2 dBc at ff_cold. With the two tones at ss_hot the output common mode swings from 1.40 to 1.71 V at the 10 MHz beat.
+     - medium
+     - Not mended; the fix of R5.1 leaves it at -19.0 dBc. IM3 is a stretch row, and the attempts belong to the large-signal work on the rebuilt block.
+     - ``signoff sim signoff/routes.toml twotone --schematic -D route=route3 --corner tt,ss_hot,ff_cold`` on the version before the review's fixes (``pegab:im3_stretch``).
+   * - R5.3
+     - Under moderate drive the output common-mode loop of route 3 runs out of range: at ff_cold with -8 dBm available the output common mode settles at 0.92 V against 1.86 V, with the NMOS correction off and the PMOS correction at its maximum, and the gain expands by 2.3 dB. The study's table gave only the largest level, which hides this, and contradicts its claim that the tie keeps the output devices' average currents close.
+     - medium
+     - Not mended; P1dB still clears its limit (+8.64 dBm at ss_hot). The study's table now gives the lowest output common mode over the sweep (0.76 V at ff_cold after the fixes of R5.1), and the claim is narrowed. This is finding 19 on the new route.
+     - ``signoff sim signoff/routes.toml dc ac enable p1db --schematic -D route=route3 --corner tt,ss_hot,ff_cold --samples 0`` (``pegab:output_cm_drive``).
+   * - R5.4
+     - The current sources of the gate buffers and of the common-mode amplifier lack headroom at ss_hot (Vds 0.13 and 0.16 V against a Vdsat near 0.23 V, the offset source in triode), and the buffers' input currents move VREF 62 to 97 mV above VDD/2.
+     - low
+     - Mended. The buffers' diodes are twice as wide, the taps sit at 0.58 and 0.42 VDD instead of 0.62 and 0.38, and VREF has a divider of its own: VREF is VDD/2 within 2 mV at the three corners.
+     - A scratch operating-point deck of the route at tt, ss_hot and ff_cold, 2026-12-23, not kept.
+   * - R5.5
+     - Route 3's start window does not leave every node at its DC point: after DW ends the output amplitude overshoots by up to +1.98 dB at ss with bcs passives (sample 8), ringing near 7.7 MHz, and ss and -40 C sample 4 takes 186.6 ns, set by a -0.52 dB dip at 280 ns while its common mode oscillates.
+     - medium
+     - Partly mended: the oscillation of R5.1 is gone, and without mismatch the crossings give 65 to 118 ns. Windows that track the circuit's own start, and the enable time over samples at the crossings, are for the rebuilt schematic.
+     - ``signoff sim`` of a scratch copy of ``signoff/routes.toml`` with the crossings' corners, dc, ac and enable, on the route as it now is, without mismatch (schematic study, section Route 3).
+   * - R5.6
+     - The common mode of route 3's self-bias loop A has 38 to 44 degrees of margin against 61 to 64 degrees for its differential mode, because the damping node ZP is shared by both sides.
+     - low
+     - Partly mended: the damping diodes carry three times as much, which lowers ZP's impedance. The margins were not measured again.
+     - Not run again after the change.
 
 The fourth review did not simulate change D (mirror-current delays, not adopted), the charge injection of the release switches or the loading of the line followers under change B, and did not run the loops' phase margins, P1dB or the power-down current. The block's own benches on the changed schematic include the switches and followers as drawn, and ``signoff run signoff/predriver.toml`` runs the last three rows (the specification table of the datasheet).
+
+The fifth review did not run P1dB, two tones or PAE over samples, loop margins under drive, the enable time over 30 samples at the crossings, short EN pulses or supply steps, or the output offset over mismatch.

@@ -1,7 +1,176 @@
 Pre-driver schematic study
 ==========================
 
-This study holds the pre-driver's schematic to the budgets of the plan at every corner, before any layout is drawn. The schematic is written from ``blocks/predriver/predriver.py`` (``make schematics``), its output devices come from ``blocks/predriver/sizes.toml`` (``make sizes``, see the sizing guide), and every figure below names the command that made it. Commands run from the repository's root after ``make netlists``.
+This study holds the pre-driver's schematic to the budgets of the plan at every corner, before any layout is drawn. Every figure names the command that made it, and commands run from the repository's root after ``make netlists``.
+
+The first schematic met every binding row at the three corners without mismatch but missed the enable time over mismatch. Section Architecture compares three routes on reduced benches and chooses the one that the next schematic is built on. The sections after it describe the first schematic, which is written from ``blocks/predriver/predriver.py`` (``make schematics``) with its output devices from ``blocks/predriver/sizes.toml`` (``make sizes``, see the sizing guide).
+
+Architecture
+------------
+
+The routes were compared as whole blocks on reduced benches, before any of them is drawn as a schematic. Each route is a SPICE netlist in ``blocks/predriver/routes/`` with the block's pins, kit devices only (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim) and the on-chip termination. ``signoff/routes.toml`` runs the block's own dc, ac and enable benches on the route named by ``-D route=``, and the short p1db sweep ``benches/predriver_p1db_short.sch``, which is the p1db bench with 16 levels held 300 ns each. Source, DC blocks and load are the specification's. The enable bench runs each sample twice in one deck, held enabled and then with EN and IBIAS stepped, so every enable time compares a sample with itself. The power-down row runs each corner at -40, 27 and 125 C. The figures come from these two commands, run on 2026-12-23:
+
+.. code-block:: console
+
+   $ signoff sim signoff/routes.toml dc ac enable p1db --schematic -D route=ROUTE --corner tt,ss_hot,ff_cold --samples 0
+   $ signoff sim signoff/routes.toml dc ac enable --schematic -D route=ROUTE --corner ss_hot,ff_cold --samples 10
+
+The samples are the first 10 fixed seeds of signoff at each corner. The twotone bench and P1dB over samples were not run on any route.
+
+Routes
+~~~~~~
+
+Route 1 (``route1.spice``) has no coupling capacitor inside the block. A PMOS input pair takes the pins at their DC level of 0 V, folds into NMOS cascodes, and drives each side's two output gate nodes through a floating class-AB control (an NMOS and a PMOS in parallel whose gates are held by replica stacks). A 15 kohm resistor between the two sides' gate nodes bounds the DC gain, and the output common-mode loop trims the top current sources in both directions. Every gate node and line is clamped to its rail in power-down.
+
+Route 2 (``route2.py``) keeps the current-reuse signal path of the first schematic and makes its couplings settle by construction. Stage 1 on each side is one complementary pair (M1N and M1P) with a shared gate fed through 16 pF from the pin, on a cascoded PMOS current source whose source node is bypassed by 20 pF. It biases itself through 35 kohm from its output X to its gate, so its DC point is set by feedback and its differential offset is the input mismatch (-3.0 to +4.6 mV over the 10 samples at ss_hot and ff_cold) rather than the current mismatch in a load. The output gates are coupled through 2.5 and 3.5 pF and biased through 11.5 and 8.4 kohm from the replica lines, a corner near 5 MHz. The output common-mode loop drives a PMOS and an NMOS correction device, with a booster that adds current once the output common mode leaves a band of 8 % of VDD around VREF. Three windows from two RC delays hold the gates at their rails, then connect them straight to their lines, and keep stage 1 a diode until about 116 ns at tt.
+
+Route 3 (``route3.py``) has two complementary branches on each side, each DC-coupled to one output gate. Branch A is one half of an NMOS pair and a PMOS whose gate is fed back from its own drain XP through 30 kohm, so that at DC it is a diode carrying its half of the pair's tail current. XP drives the output PMOS, which is a mirror of that diode at the same finger and length, so the output stage's quiescent current is a fixed multiple of IBIAS by construction. Branch B is the mirror image, a PMOS pair half and a self-biased NMOS driving the output NMOS gate XN. All four stage 1 gates are AC-coupled from the pin, and the input pairs' gate bias only has to keep the pairs in saturation, because the tails set their currents. Section Route 3 below gives the design.
+
+.. list-table:: Routes at tt / ss_hot / ff_cold, and over 10 samples
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Route 1
+     - Route 2
+     - Route 3
+   * - quiescent current (mA)
+     - 1.70 / 1.50 / 1.94
+     - 1.55 / 1.37 / 1.79
+     - 1.50 / 1.27 / 1.74
+   * - power-down current, worst of the nine points (uA)
+     - 0.074
+     - 0.17
+     - 0.11
+   * - gain (dB)
+     - 8.83 / 3.41 / 12.68
+     - 12.03 / 7.80 / 15.38
+     - 12.71 / 8.02 / 16.61
+   * - output P1dB (dBm)
+     - +0.45 / -3.83 / +2.44
+     - +6.06 / +3.64 / +6.76
+     - +10.99 / +8.64 / +11.73
+   * - PAE at P1dB (%)
+     - 6.5 / 1.9 / 8.6
+     - 16.3 / 11.4 / 16.9
+     - 31.0 / 22.2 / 32.3
+   * - output common mode at the largest level, +14 dBm available (V)
+     - 1.47 / 1.33 / 1.54
+     - 0.90 / 0.99 / 0.89
+     - 1.54 / 1.57 / 1.67
+   * - lowest output common mode over the sweep (V)
+     - not read
+     - 0.59 at ff_cold
+     - 1.07 / 1.50 / 0.76
+   * - enable time (ns)
+     - 138 / 133 / 124
+     - 125 / 155 / 129
+     - 89 / 106 / 116
+   * - quiescent current, worst of 10 at ff_cold (mA)
+     - 2.31, 4 of 10 over 2 mA
+     - 1.94
+     - 1.81 (1.88 over 30)
+   * - gain, worst of 10 at ss_hot (dB)
+     - 2.63
+     - 6.99
+     - 7.51 (7.51 over 30)
+   * - enable time over 10 at ss_hot, worst and median (ns)
+     - 152, 147
+     - 172, 156
+     - 107, 105
+   * - enable time over 10 at ff_cold, worst and median (ns)
+     - 145, 132
+     - 136, 130
+     - 121, 116
+
+The route 1 and route 2 figures come from the same two commands with ``-D route=route1`` and ``-D route=route2``. The route 3 figures are of the version after the review (design review, cases R5.1 to R5.6), and its 30 samples come from ``signoff sim signoff/routes.toml dc ac --schematic -D route=route3 --corner ff_cold,ss_hot --samples 30``.
+
+Route 1 misses the gain and P1dB rows at ss_hot and the quiescent current over samples, each by a margin that more current does not close within 2 mA. Its first stage gives a gain of 6.1 into the gate nodes (4.2 mS into about 1.46 kohm at 100 MHz) and its output stage only 0.23 (5.1 mS into 50 ohm), so gain costs about 9 dB per mA. About 130 uA of cascode current slews some 1.5 pF of gate node, which sets the output P1dB. Its DC gain turns each sample's input offset into current in the load: one sample had 65 mV of output offset and 0.65 mA more current. Changes tried on it, each from the same commands on scratch copies: a three times wider input pair (+3.1 dB), cascode current doubled (P1dB +2.4 to +3.9 dB, 2.14 mA), the first stage doubled (7.15 dB at ss_hot, 2.47 mA at ff_cold), and both with a stronger bias line (6.52 dB at worst of 10 at ss_hot, 3.09 mA at worst of 10 at ff_cold, enable 215 to 219 ns at ss_hot). None meets gain and current together.
+
+Route 2 meets every binding row at the three corners and over the samples too, with less room. Its P1dB at ss_hot clears the limit by 0.64 dB, because X sits at an NMOS gate-source voltage and stage 1 swings only about 0.5 V each way. Its enable time is the end of its last window plus a period, 172 ns at worst of 10 at ss_hot, over the 150 ns target, and ending the window earlier releases stage 1 before the bias references have settled (the second delay at 0.5 pF gave 165 to 174 ns). It misses the gain target (6.99 dB at worst of 10 at ss_hot) and the quiescent current target (1.94 mA at worst of 10 at ff_cold), and its output common mode falls to 0.59 V under drive at ff_cold. Its gate lines are followers, strong in one direction only, not the class-AB buffers the route asked for. Changes tried on it, each by the same commands on scratch copies: a 600 kohm feedback resistor (enable 209 to 261 ns, because X, with a low-frequency gain near 24, moved 100 to 145 mV when the window opened and recovered through 600 kohm), output gate resistors twice as large (8.36 dB at ss_hot, but up to 210 ns over 10 samples at ss_hot and every p1db level drifting), couplings for a 7 MHz corner with 25 kohm feedback (the common-mode loop at the end of its range under drive), and the booster, which is kept.
+
+Route 3 is chosen. It meets every binding row at the three corners and over the samples, its enable time stays within 101 to 107 ns over 10 samples at ss_hot and 106 to 121 ns at ff_cold, and its P1dB clears the limit by 5.6 dB at ss_hot. The enable time no longer depends on a precharge that must beat mismatch: each bias node either has no accuracy to meet (the input pairs' gate level) or ends its start window at its own DC point (section Route 3). It misses one target of the plan, the gain at worst of 30 samples at ss_hot (7.51 dB against 8 dB). The quiescent current at worst of 30 at ff_cold, 1.88 mA, is within the 1.9 mA target.
+
+Route 3
+~~~~~~~
+
+.. list-table:: Route 3 sizes, finger width times fingers, length
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Current at tt
+   * - M1AN, NMOS pair half, branch A
+     - 3.5 um x 24, 0.45 um
+     - half of tail A, 250 units of IBIAS/9, 139 uA
+   * - M1AP, self-biased PMOS, branch A
+     - 4.25 um x 41, 0.40 um
+     - the same
+   * - M2P, output PMOS
+     - 4.25 um x 100, 0.40 um
+     - 100/41 of M1AP with its drain at the output, about 14 % more, 0.39 mA
+   * - M1BP, PMOS pair half, branch B
+     - 3.625 um x 28, 0.40 um
+     - half of tail B, 250 units, 139 uA
+   * - M1BN, self-biased NMOS, branch B
+     - 1.75 um x 50, 0.45 um
+     - the same
+   * - M2N, output NMOS
+     - 1.75 um x 80, 0.45 um
+     - 80/50 of M1BN, whose drain sits at XN near 0.7 V, about 45 % more, 0.33 mA
+   * - couplings, pin to each of the four stage 1 gates
+     - cmim 5 pF
+     -
+   * - feedback of each self-biased gate, and damping of each X node
+     - rppd 30 kohm; 20 kohm
+     -
+   * - damping diodes ZP and ZN, shared by both sides
+     - 4.25 um x 6, 0.40 um; 1.75 um x 9, 0.45 um
+     - 24 units each
+   * - tie between XP and XN
+     - cmim 2 pF
+     -
+   * - output correction devices, PMOS and NMOS at each output
+     - 4.25 um x 20 and 1.75 um x 20
+     - about 22 uA each at balance
+   * - termination
+     - rppd 52 ohm from each pin to VSS
+     -
+
+The self-biased device of each branch sets the DC level of its X node and so the output gate. Its feedback resistor and its gate's coupling capacitor form a loop with the X node, and a loop gain of about 40 made that loop ring near 10 MHz in a first version. Each X node therefore has a damping resistor of 20 kohm to a diode node (ZP, ZN) that a replica at the same current density holds at the X node's own DC level, so the resistor carries no DC current. The 2 pF tie between XP and XN gives both output devices one gate swing, which keeps their average currents close under drive: without it the XN swing was 1.46 times the XP swing at ff_cold with 50 mV a side from the source, and the output common mode fell to 0.38 V.
+
+The output common-mode loop compares the centre of the outputs, through 10 kohm sense resistors, with VREF and drives a PMOS and an NMOS correction device at each output in opposite directions. A fixed current of 3 units is taken from each side of its 8-unit tail before it is mirrored 20 times, so that both correction devices carry about 22 uA at balance at tt and either one up to about 110 uA when the outputs move. Its diodes then always carry about a unit, which keeps their poles well above the loop's crossover; with 3.5 units taken and a ratio of 40, as first drawn, a diode could carry next to nothing on some samples and the loop oscillated (case R5.1 of the design review). The output NMOS is sized to be the weaker at every corner, because then the NMOS correction device takes the difference without adding to the quiescent current.
+
+The input pairs' gates are biased through 2 kohm from class-AB followers of the divider taps VH (0.58 VDD) and VL (0.42 VDD). VREF has a divider of its own, so that the followers' input currents do not move it. In power-down the NMOS pair's gates rest at VDD and the PMOS pair's at VSS, so both pairs conduct as soon as their tails do, and the gates settle towards VH and VL with no accuracy needed. The termination, the 2 kohm bias resistors and the feedback paths together give the input 95 ohm differential at tt, 105 ohm at ss_hot and 86 ohm at ff_cold (real part at 100 MHz, from a scratch ac deck driving the pins directly).
+
+EN starts two windows from RC delays (rppd and cmim, each capacitor emptied at once while EN is low):
+
+.. list-table:: Start windows of route 3
+   :header-rows: 1
+
+   * - Window
+     - Length at tt
+     - What it does, and why it needs no accuracy
+   * - BW
+     - about 12 ns
+     - charges VNB and VPB from the rails through two long devices; afterwards each node settles on its IBIAS diode within a few ns
+   * - DW
+     - about 90 ns
+     - connects each self-biased gate straight to its X node, so that the device is a plain diode; when the switch opens the gate sits at the DC point of its own sample, and the feedback resistor carries no current
+
+Without DW the self-biased gates slew through 30 kohm from their rails and the enable time is 351 ns at tt, 474 ns at ss_hot and 298 ns at ff_cold (DW cut to about 1 ns on a scratch copy, the first command above). Without BW the IBIAS diodes charge every mirror gate with 9 uA at ss_hot; in the version before BW, XN at tt came within 5 mV of its end only about 90 ns after EN. At the crossings of the specification's ranges (the corners of ``signoff/predriver_crossings.toml``, run with the dc, ac and enable benches on a scratch copy of ``signoff/routes.toml`` that adds them), the enable time is 105 ns at ss and -40 C, 65 and 118 ns at ff and 125 C (3.0 and 3.6 V), 111 ns at ss with bcs passives and 105 ns at ff with wcs passives, without mismatch. At ss with bcs passives the window is shortest against the slowest circuit, and the gain there is 7.04 dB. Over 10 samples the review found up to 187 ns at the crossings, on the version before its fixes (case R5.5).
+
+Over 30 samples at ff_cold the quiescent current spreads with a sigma of 72 uA. A scratch deck that printed the current of each part over the same seeds, on a version that still had a PMOS cascode reference (22 uA more at ff_cold), put it in the output devices (sigma 38 uA for both PMOS, 50 uA for both NMOS), which follow the tail currents (sigma 13 and 16 uA), and in the correction devices (31 and 36 uA), which make up each sample's difference between its output PMOS and NMOS.
+
+What route 3 still needs before it is signed off, and what was not run:
+
+- the gain target at ss_hot, 7.51 dB at worst of 30 samples against 8 dB, which the rebuilt schematic sizes for;
+- a phase margin of 45 degrees for the output common-mode loop at every corner and sample: the review's Tian's-method decks give 40 degrees at worst over 10 samples at tt and ss_hot and 25 degrees at ss and -40 C (case R5.1), and the self-bias loops' common mode rings near 6 to 8 MHz, which sets the loop's phase there;
+- a committed loop bench for the route's loops;
+- IM3, which misses the stretch row: the review's twotone runs gave -18.9 dBc at ss_hot, -28.4 dBc at tt and -37.2 dBc at ff_cold, on the version before its fixes (case R5.2);
+- the output common-mode loop's range under drive, which runs out near -8 dBm available at ff_cold (0.76 V at its lowest, case R5.3);
+- P1dB over samples, 30 samples of the enable time at every corner, and the crossings over samples;
+- windows that track the circuit's own start at the crossings, because after DW the amplitude overshoots by up to 2 dB at ss with bcs passives and the enable time reached 187 ns over 10 samples at ss and -40 C on the version before the review's fixes (case R5.5).
 
 Design
 ------
@@ -181,9 +350,9 @@ The offset stays under a third of the swing at both corners. The ratio is a smal
 Enable time
 -----------
 
-The enable bench steps EN and IBIAS together at 100 ns, from the DC point with EN low, and compares the output amplitude at 100 MHz period by period with a copy of the block held enabled in the same deck (``pegab.rf.measure enable``). ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives 146.8 ns at tt, 174.6 ns at ss_hot and 104.8 ns at ff_cold, each under the 200 ns limit.
+The enable bench steps EN and IBIAS together at 100 ns, from the DC point with EN low, and compares the output amplitude at 100 MHz period by period with a run held enabled (``pegab.rf.measure enable``). ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives 146.8 ns at tt, 174.6 ns at ss_hot and 104.8 ns at ff_cold, each under the 200 ns limit. That run used the bench as it then was, with a second copy of the block held enabled in the same deck. The bench now runs one copy twice, held and then stepped, so that a mismatch sample is compared with itself, and the locked row runs 10 samples at tt. On the first schematic, ``signoff sim signoff/predriver.toml enable --schematic --corner tt --samples 10`` (2026-12-23) gives 134 to 194 ns for 7 of the 10 samples, 445 ns for sample 4, and no figure for samples 3 and 10, whose last period ends 0.11 and 0.16 dB from their held run at 1 us.
 
-The enable time splits into the windows of the one-shot and the charge each window moves, estimated as charge over current at ss_hot with IBIAS at 9 uA. The node times come from ``python blocks/predriver/study.py --corner ss_hot``, which runs the enable bench without the tone and prints, for each node, when it stays within 5 mV and 1 mV of the copy held enabled, and where each window ends.
+The enable time splits into the windows of the one-shot and the charge each window moves, estimated as charge over current at ss_hot with IBIAS at 9 uA. The node times come from ``python blocks/predriver/study.py --corner ss_hot``, which runs the enable bench without the tone and prints, for each node, when it stays within 5 mV and 1 mV of the held run, and where each window ends. The figures below were made with the two-copy bench, against the copy held enabled.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +387,7 @@ The output gates do not reach their lines within the precharge window, and the o
 Enable time over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The kit draws the mismatch of every device instance apart, so a copy held enabled in the same deck has its own gain, which differs from the stepped copy's by about 0.3 dB at one sigma, the size of the 0.5 dB band. The mismatch runs therefore compare each sample with its own amplitude over the last ten periods of a 1.5 us run: ``python blocks/predriver/study.py --corner CORNER --samples 30 --jobs 3``. A sample whose amplitude still drifts by more than 0.05 dB over those periods has no figure and counts as not settled. A slower drift passes, and the third review showed a sample whose figure read 6 to 7 ns shorter this way than against a copy held high with the same seed (case R3.7 of the design review).
+The kit draws the mismatch of every device instance apart, so a second copy held enabled in the same deck has its own gain, which differs from the stepped copy's by about 0.3 dB at one sigma, the size of the 0.5 dB band. The mismatch runs of this section therefore compared each sample with its own amplitude over the last ten periods of a 1.5 us run, with the version of ``blocks/predriver/study.py`` of commit eb5933c (``--corner CORNER --samples 30 --jobs 3``). That mode of the script is gone, because the enable bench itself now compares each sample with its own held run (section Enable time). A sample whose amplitude still drifts by more than 0.05 dB over those periods has no figure and counts as not settled. A slower drift passes, and the third review showed a sample whose figure read 6 to 7 ns shorter this way than against a copy held high with the same seed (case R3.7 of the design review).
 
 .. list-table::
    :header-rows: 1

@@ -21,9 +21,9 @@ DESIGN = dict(
     output_n=80, output_p=100,
     branch_a=dict(n_finger=3.5, n_fingers=24, p_fingers=41, tail=250),
     branch_b=dict(p_finger=3.625, p_fingers=28, n_fingers=50, tail=250),
-    damping=dict(ohms=20e3, units=8, fingers_p=2, fingers_n=3),
-    buffer=dict(units=4, diodes=4, fingers=8),
-    cm=dict(tail=8, offset=7, offset_length=2, correction=40),
+    damping=dict(ohms=20e3, units=24, fingers_p=6, fingers_n=9),
+    buffer=dict(units=4, diodes=8, fingers=8),
+    cm=dict(tail=8, offset=6, offset_length=2, correction=20),
     cm_sense_ohms=10e3,
     coupling_pf=5.0, bias_ohms=2e3, feedback_ohms=30e3,
     termination_ohms=52.0,
@@ -31,7 +31,7 @@ DESIGN = dict(
     vpb_units=9,
     boost=(30e3, 0.5), boost_length=2.0,
     tie_pf=2.0,
-    divider_ohms=(300e3, 95e3),
+    divider_ohms=(300e3, 57e3), vref_ohms=400e3,
     dummy_fingers=2,
 )
 
@@ -59,14 +59,16 @@ def bias_reference():
 
 
 def divider():
-    """VDD/2 for the common-mode loop, and the gate levels of the NMOS pair (VH) and the PMOS pair (VL)"""
+    """VDD/2 for the common-mode loop, on a string of its own so that the buffers' inputs do not pull
+    it, and the gate levels of the NMOS pair (VH) and the PMOS pair (VL)"""
     outer, inner = DESIGN["divider_ohms"]
     c = Cell("pd3_vref", ["VDD", "VSS", "VH", "VREF", "VL", "EN"])
     c.r("RT", "VDD", "VH", 0.5, rppd_length(outer, 0.5))
-    c.r("RH", "VH", "VREF", 0.5, rppd_length(inner, 0.5))
-    c.r("RL", "VREF", "VL", 0.5, rppd_length(inner, 0.5))
+    c.r("RM", "VH", "VL", 0.5, rppd_length(2 * inner, 0.5))
     c.r("RB", "VL", "VR0", 0.5, rppd_length(outer, 0.5))
-    switch_n(c, "SR0", "VR0", "VSS", "EN")
+    c.r("RRT", "VDD", "VREF", 0.5, rppd_length(DESIGN["vref_ohms"], 0.5))
+    c.r("RRB", "VREF", "VR0", 0.5, rppd_length(DESIGN["vref_ohms"], 0.5))
+    switch_n(c, "SR0", "VR0", "VSS", "EN", ng=2)
     return c
 
 
