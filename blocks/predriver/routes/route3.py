@@ -189,43 +189,34 @@ def half():
     return c
 
 
+def window(c, tag, out, ohms, picofarads):
+    """OUT high from EN's rising edge until an RC delay of it crosses the inverter's threshold; the
+    capacitor is emptied at once while EN is low"""
+    node, late, gate = tag + "D", tag + "L", tag + "N"
+    side = cmim_side(picofarads)
+    c.r("R" + tag, "EN", node, 0.5, rppd_length(ohms, 0.5))
+    c.c("C" + tag, node, "VSS", side, side)
+    switch_n(c, "S" + tag, node, "VSS", "ENB", ng=2)
+    inverter(c, tag + "1", node, late)
+
+    # OUT = EN and not the delayed edge
+    c.n(tag + "NA", gate, "EN", tag + "M", 2.0, 0.45)
+    c.n(tag + "NB", tag + "M", late, "VSS", 2.0, 0.45)
+    c.p(tag + "PA", gate, "EN", "VDD", 2.0, 0.4)
+    c.p(tag + "PB", gate, late, "VDD", 2.0, 0.4)
+    inverter(c, tag + "2", gate, out, wn=2.0, wp=4.0)
+    inverter(c, tag + "3", out, out + "B", wn=2.0, wp=4.0)
+
+
 def logic():
-    """EN buffer and the start window DW, an RC delay of EN's rising edge"""
+    """EN buffer, the start window DW, and BW, the first part of it"""
     c = Cell("pd3_logic", ["VDD", "VSS", "ENI", "EN", "ENB", "DW", "DWB", "BW", "BWB"])
     inverter(c, "B0", "ENI", "E0")
     inverter(c, "B1", "E0", "E1", wn=2.0, wp=4.0)
     inverter(c, "B2", "E1", "ENB", wn=4.0, wp=8.0, ng=2)
     inverter(c, "B3", "ENB", "EN", wn=4.0, wp=8.0, ng=4)
-
-    # delay, emptied at once while EN is low
-    ohms, picofarads = DESIGN["window"]
-    side = cmim_side(picofarads)
-    c.r("RW", "EN", "W", 0.5, rppd_length(ohms, 0.5))
-    c.c("CW", "W", "VSS", side, side)
-    switch_n(c, "SW", "W", "VSS", "ENB", ng=2)
-    inverter(c, "W1", "W", "WB")
-
-    # DW = EN and not W
-    c.n("GNA", "DWN", "EN", "GM", 2.0, 0.45)
-    c.n("GNB", "GM", "WB", "VSS", 2.0, 0.45)
-    c.p("GPA", "DWN", "EN", "VDD", 2.0, 0.4)
-    c.p("GPB", "DWN", "WB", "VDD", 2.0, 0.4)
-    inverter(c, "W2", "DWN", "DW", wn=2.0, wp=4.0)
-    inverter(c, "W3", "DW", "DWB", wn=2.0, wp=4.0)
-
-    # BW, the first part of DW, from a shorter delay
-    ohms, picofarads = DESIGN["boost"]
-    side = cmim_side(picofarads)
-    c.r("RV", "EN", "V", 0.5, rppd_length(ohms, 0.5))
-    c.c("CV", "V", "VSS", side, side)
-    switch_n(c, "SV", "V", "VSS", "ENB", ng=2)
-    inverter(c, "V1", "V", "VB")
-    c.n("HNA", "BWN", "EN", "HM", 2.0, 0.45)
-    c.n("HNB", "HM", "VB", "VSS", 2.0, 0.45)
-    c.p("HPA", "BWN", "EN", "VDD", 2.0, 0.4)
-    c.p("HPB", "BWN", "VB", "VDD", 2.0, 0.4)
-    inverter(c, "V2", "BWN", "BW", wn=2.0, wp=4.0)
-    inverter(c, "V3", "BW", "BWB", wn=2.0, wp=4.0)
+    window(c, "W", "DW", *DESIGN["window"])
+    window(c, "V", "BW", *DESIGN["boost"])
     return c
 
 
