@@ -85,11 +85,11 @@ Route 3 (``route3.py``) has two complementary branches on each side, each DC-cou
 
 The route 1 and route 2 figures come from the same two commands with ``-D route=route1`` and ``-D route=route2``. The route 3 figures are of the version after the review (design review, cases R5.1 to R5.6), and its 30 samples come from ``signoff sim signoff/routes.toml dc ac --schematic -D route=route3 --corner ff_cold,ss_hot --samples 30``.
 
-Route 1 misses the gain and P1dB rows at ss_hot and the quiescent current over samples, each by a margin that more current does not close within 2 mA. Its first stage gives a gain of 6.1 into the gate nodes (4.2 mS into about 1.46 kohm at 100 MHz) and its output stage only 0.23 (5.1 mS into 50 ohm), so gain costs about 9 dB per mA. About 130 uA of cascode current slews some 1.5 pF of gate node, which sets the output P1dB. Its DC gain turns each sample's input offset into current in the load: one sample had 65 mV of output offset and 0.65 mA more current. Changes tried on it, each from the same commands on scratch copies: a three times wider input pair (+3.1 dB), cascode current doubled (P1dB +2.4 to +3.9 dB, 2.14 mA), the first stage doubled (7.15 dB at ss_hot, 2.47 mA at ff_cold), and both with a stronger bias line (6.52 dB at worst of 10 at ss_hot, 3.09 mA at worst of 10 at ff_cold, enable 215 to 219 ns at ss_hot). None meets gain and current together.
+Route 1 misses the gain row at ss_hot, the P1dB row at every corner and the quiescent current row over samples, each by a margin that more current does not close within 2 mA. Its first stage gives a gain of 6.1 into the gate nodes (4.2 mS into about 1.46 kohm at 100 MHz) and its output stage only 0.23 (5.1 mS into 50 ohm), so gain costs about 9 dB per mA. About 130 uA of cascode current slews some 1.5 pF of gate node, which sets the output P1dB. Its DC gain turns each sample's input offset into current in the load: one sample had 65 mV of output offset and 0.65 mA more current. Changes tried on it, each from the same commands on scratch copies: a three times wider input pair (+3.1 dB), cascode current doubled (P1dB +2.4 to +3.9 dB, 2.14 mA), the first stage doubled (7.15 dB at ss_hot, 2.47 mA at ff_cold), and both with a stronger bias line (6.52 dB at worst of 10 at ss_hot, 3.09 mA at worst of 10 at ff_cold, enable 215 to 219 ns at ss_hot). None meets gain and current together.
 
 Route 2 meets every binding row at the three corners and over the samples too, with less room. Its P1dB at ss_hot clears the limit by 0.64 dB, because X sits at an NMOS gate-source voltage and stage 1 swings only about 0.5 V each way. Its enable time is the end of its last window plus a period, 172 ns at worst of 10 at ss_hot, over the 150 ns target, and ending the window earlier releases stage 1 before the bias references have settled (the second delay at 0.5 pF gave 165 to 174 ns). It misses the gain target (6.99 dB at worst of 10 at ss_hot) and the quiescent current target (1.94 mA at worst of 10 at ff_cold), and its output common mode falls to 0.59 V under drive at ff_cold. Its gate lines are followers, strong in one direction only, not the class-AB buffers the route asked for. Changes tried on it, each by the same commands on scratch copies: a 600 kohm feedback resistor (enable 209 to 261 ns, because X, with a low-frequency gain near 24, moved 100 to 145 mV when the window opened and recovered through 600 kohm), output gate resistors twice as large (8.36 dB at ss_hot, but up to 210 ns over 10 samples at ss_hot and every p1db level drifting), couplings for a 7 MHz corner with 25 kohm feedback (the common-mode loop at the end of its range under drive), and the booster, which is kept.
 
-Route 3 is chosen. It meets every binding row at the three corners and over the samples, its enable time stays within 101 to 107 ns over 10 samples at ss_hot and 106 to 121 ns at ff_cold, and its P1dB clears the limit by 5.6 dB at ss_hot. The enable time no longer depends on a precharge that must beat mismatch: each bias node either has no accuracy to meet (the input pairs' gate level) or ends its start window at its own DC point (section Route 3). It misses one target of the plan, the gain at worst of 30 samples at ss_hot (7.51 dB against 8 dB). The quiescent current at worst of 30 at ff_cold, 1.88 mA, is within the 1.9 mA target.
+Route 3 is chosen. It meets every binding row at the three corners and over the samples, its enable time stays within 101 to 107 ns over 10 samples at ss_hot and 106 to 121 ns at ff_cold, and its P1dB clears the limit by 5.6 dB at ss_hot. The enable time no longer depends on a precharge that must beat mismatch: each bias node either has no accuracy to meet (the input pairs' gate level) or ends its start window at its own DC point (section Route 3). It misses one target of the plan, the gain at worst of 30 samples at ss_hot (7.51 dB against 8 dB). The quiescent current at worst of 30 at ff_cold, 1.88 mA, is within the 1.9 mA target. Its output common-mode loop has 40 degrees of phase margin at worst over 10 samples at tt and ss_hot, under the 45 degrees of the project's own row, which the rebuilt schematic must reach (design review, case R5.1).
 
 Route 3
 ~~~~~~~
