@@ -40,7 +40,7 @@ This table carries every fault found by the reviews of the plan, with the case t
    * - 6
      - Counting only the VDD pin left the 10 uA IBIAS current out of the power-down current, which then passed at ten times its limit.
      - high
-     - IBIAS flows only while EN is high, and the quiescent and power-down currents are read at the VSS pin.
+     - The IBIAS source is off while EN is low, because the block then ties the pin to VSS, and the quiescent and power-down currents are read at the VSS pin.
      - The dc bench reads both currents at the VSS pin, with IBIAS stepped off while EN is low. ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives 0.45 uA at worst (ff_cold at 125 C and 3.6 V) over the nine points of the power-down row. The row after extraction is not run (``predriver:spec:ipd_ua``).
    * - 7
      - A CMFB loop closed through the AC-coupled PMOS gate network has a phase margin of at most 22 degrees, under 18 at ff_cold.
@@ -212,6 +212,11 @@ This table carries every fault found by the reviews of the plan, with the case t
      - high
      - The locked enable row runs 10 samples, and the 30-sample enable runs stay outside CI. Route 3 settles within 140 ns at every corner and sample run, so its enable bench can be cut below its present 1 us by count once it is rebuilt. The extracted speed is to be measured on a laid-out piece before the layout fixes bench lengths.
      - Not run yet; the layout is not drawn (``pegab:predriver_layout``).
+   * - 27
+     - The datasheet overstated the block: enable met at every crossing and tone, IBIAS drawn only with EN high, and no word on EN's level, power-up or device voltage near P1dB.
+     - medium
+     - The datasheet and study were narrowed.
+     - Documents only.
    * - R5.1
      - The output common-mode loop of route 3 is unstable on some mismatch samples. With no drive, the output common mode of ss and -40 C sample 3 oscillates at about 16 MHz with 171 mV peak to peak from 1.0 to 1.4 us after EN, and ff_cold sample 4 rings at 266 mV until about 1.5 us. By Tian's method the margin is -44.7 degrees at ss and -40 C sample 4 and 8.4 degrees at ff_cold sample 4, against 29 to 37 degrees without mismatch. Each amplifier diode carries the difference of two nearly equal currents, 29 nA on that sample, which puts a pole near 1 MHz. Taking less offset current (5 units) keeps 37 degrees but draws 2.06 mA at worst of 30 samples at ff_cold and ff with wcs passives.
      - high

@@ -350,7 +350,7 @@ The offset stays under a third of the swing at both corners. The ratio is a smal
 Enable time
 -----------
 
-The enable bench steps EN and IBIAS together at 100 ns, from the DC point with EN low, and compares the output amplitude at 100 MHz period by period with a run held enabled (``pegab.rf.measure enable``). ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives 146.8 ns at tt, 174.6 ns at ss_hot and 104.8 ns at ff_cold, each under the 200 ns limit. That run used the bench as it then was, with a second copy of the block held enabled in the same deck. The bench now runs one copy twice, held and then stepped, so that a mismatch sample is compared with itself, and the locked row runs 10 samples at tt. On the first schematic, ``signoff sim signoff/predriver.toml enable --schematic --corner tt --samples 10`` (2026-12-23) gives 134 to 194 ns for 7 of the 10 samples, 445 ns for sample 4, and no figure for samples 3 and 10, whose last period ends 0.11 and 0.16 dB from their held run at 1 us.
+The enable bench steps EN and IBIAS together at 100 ns, from the DC point with EN low, and compares the output amplitude of a 100 MHz tone of 10 mV a side from the 100 ohm source (-33 dBm available) period by period with a run held enabled (``pegab.rf.measure enable``). ``signoff run signoff/predriver.toml`` on 2026-12-23 (08:31 UTC) gives 146.8 ns at tt, 174.6 ns at ss_hot and 104.8 ns at ff_cold, each under the 200 ns limit. That run used the bench as it then was, with a second copy of the block held enabled in the same deck. The bench now runs one copy twice, held and then stepped, so that a mismatch sample is compared with itself, and the locked row runs 10 samples at tt. On the first schematic, ``signoff sim signoff/predriver.toml enable --schematic --corner tt --samples 10`` (2026-12-23) gives 134 to 194 ns for 7 of the 10 samples, 445 ns for sample 4, and no figure for samples 3 and 10, whose last period ends 0.11 and 0.16 dB from their held run at 1 us.
 
 The enable time splits into the windows of the one-shot and the charge each window moves, estimated as charge over current at ss_hot with IBIAS at 9 uA. The node times come from ``python blocks/predriver/study.py --corner ss_hot``, which runs the enable bench without the tone and prints, for each node, when it stays within 5 mV and 1 mV of the held run, and where each window ends. The figures below were made with the two-copy bench, against the copy held enabled.
 
@@ -530,12 +530,12 @@ The specification's corners put the process and the temperature at opposite ends
 
 What the crossings show:
 
-- The enable time now meets the limit at all five crossings without mismatch, the worst 194.0 ns at ss and -40 C. Before the change it missed at four of them (329 and 361 ns at ff and 125 C, not settled within 1 us at ss and -40 C and with bcs passives at ss and 125 C). Mismatch was not run at the crossings.
+- Without mismatch the enable time meets the limit at all five crossings with the bench's tone, the worst 194.0 ns at ss and -40 C. Before the change it missed at four of them (329 and 361 ns at ff and 125 C, not settled within 1 us at ss and -40 C and with bcs passives at ss and 125 C). Mismatch was not run at the crossings. At ss and -40 C the enable time misses the limit with a tone 3 dB larger at 3.6 V, or 6 dB larger at 3.0 V, because the output common mode falls as the output gates are released and its loop brings it back slowly.
 - The gain with ss process, 125 C and bcs passives misses the limit: 6.43 dB without mismatch and 5.68 dB at worst of 30 samples, 2 of the 30 under 6 dB (5.95 dB at worst before the change). The gain at ss_hot with wcs passives is 7.54 dB, so the passives alone move it by 1.1 dB; which of the rppd loads and the cmim couplings moves it most was not separated by a run.
 - The output P1dB cleared its limit by more than 11 dB wherever it was measured before the change, and the PAE its stretch row; at ss and -40 C the measurement refused the sweep, because one level's bias had not settled within its 500 ns hold.
 - The quiescent current stays under the limit at every crossing (1.909 mA at worst of 30, ff with wcs passives), and so does the power-down current (0.448 uA at ff, 3.6 V and 125 C).
 
-The gain miss at ss with bcs passives, the P1dB at ss and -40 C, and the p1db runs after the change are listed in ``signoff/pending`` as ``pegab:crossings``, and the crossings stay in ``signoff/predriver_crossings.toml`` so that each change of the circuit can be run there again with ``make crossings``.
+The gain miss at ss with bcs passives, the enable time at ss and -40 C with a larger tone, the P1dB at ss and -40 C, and the p1db runs after the change are listed in ``signoff/pending`` as ``pegab:crossings``, and the crossings stay in ``signoff/predriver_crossings.toml`` so that each change of the circuit can be run there again with ``make crossings``.
 
 Large signals
 -------------
