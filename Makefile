@@ -7,7 +7,6 @@ KIT := ihp-sg13g2
 export PDK := $(KIT)
 export KLAYOUT_PATH := $(PDK_ROOT)/$(KIT)/libs.tech/klayout
 XSCHEM := xschem -n -s -q -x --rcfile xschemrc
-CONFIGS := signoff/primitives.toml signoff/predriver.toml
 PREDRIVER := blocks/predriver/predriver.py
 
 .PHONY: all layouts netlists schematics signoff rules klvs sizes unit test pictures plots crossings routes clean
@@ -67,8 +66,15 @@ schematics:
 sizes:
 	$(PYTHON_EXE) blocks/predriver/size.py
 
+# the primitives run beside the pre-driver, whose p1db corners set the time; their report follows
 signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build
+	@signoff run signoff/primitives.toml > build/signoff_primitives.out 2>&1 & primitives=$$!; \
+	  signoff run signoff/predriver.toml; predriver=$$?; \
+	  wait $$primitives; status=$$?; \
+	  cat build/signoff_primitives.out; \
+	  echo "signoff exit status: primitives $$status, predriver $$predriver"; \
+	  test $$status -eq 0 && test $$predriver -eq 0
 
 unit: $(TEST_PYTHON) layouts netlists
 	$(TEST_PYTHON) -m pytest -q tests
